@@ -2,8 +2,8 @@ Trim DAC code sweep
 
 * stand in for the core's master
 vvdd vdd 0 {vdd}
-xmaster gate gate vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibias gate 0 6u
+xmaster gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+ibias gate 0 4u
 
 * measure the DAC's own supply current
 vsupply vdd vdac 0
