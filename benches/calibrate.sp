@@ -47,7 +47,7 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
 set num_threads=1
 save v(vref) v(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) i(vsup) v(ready) v(swap) v(strobe) v(cmp)
 tran 5n 110u 0 20n
-wrdata $SIGNOFF_DIR_calibrate.txt v(vref) v(done) v(vdd) i(vsup)
+wrdata calibrate.txt v(vref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
 
 * final VREF and supply current after calibration
 let vfinal = -1

@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""DC trim search"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from spancal.measure import box_tc_ppm, figure_line, read_wrdata, sar_search  # noqa: E402
+
+BITS = 5
+CODES = 2 ** BITS
+MID_CODE = 0b10000
+INPUT_DEVICE = "@m.xdut.xcore.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+
+DUT = """\
+.include {header}
+.include {netlist}
+.include {root}/spice/ref_analog.sp
+
+* supply and control levels
+vsup vdd 0 {{vdd}}
+vswap swap 0 0
+vsample sample 0 0
+vstrobe strobe 0 0
+vhalf half 0 0
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+* the IP and its load
+xdut vdd 0 vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
+xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
+"""
+
+# Every operating point of the table is printed as one 'point' line, so a
+# point that fails to converge leaves a gap that the parser reports.
+SWEEP = """\
+.control
+set num_threads=1
+{shift}{set_code}alter vhalf dc = {vdd}
+dc temp -40 100 5
+wrdata {name}.txt v(vref)
+.endc
+.end
+"""
+
+SHIFT = """\
+let shifted = {device} + {shift}
+alter {device} = $&shifted
+"""
+
+
+def set_code(code, vdd):
+    """Return the alter lines that put one code on the bit sources."""
+    return "".join(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}\n"
+                   for bit in range(BITS - 1, -1, -1))
+
+
+def table_control(vdd, shift_text):
+    """Unroll the table: each swap state with the half cell off, then state 0 with it on."""
+    lines = [".control", "set num_threads=1", shift_text]
+    for run in range(3):
+        lines.append(f"alter vswap dc = {vdd if run == 1 else 0}")
+        lines.append(f"alter vhalf dc = {vdd if run == 2 else 0}")
+        for code in range(CODES):
+            lines.append(set_code(code, vdd))
+            lines.append("op")
+            lines.append("let vr = v(vref)")
+            lines.append("let diff = v(xdut.s2) - v(xdut.s1)")
+            lines.append(f'echo "point {run} {code} $&vr $&diff"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch mode and return its log."""
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    print(f"dcsearch: running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*(error|Error)", log, re.M):
+        raise SystemExit(f"dcsearch: {name} failed, see {name}.log")
+    return log
+
+
+def parse_table(log):
+    """Return VREF and the source difference as [run][code] arrays."""
+    vref = np.full((3, CODES), np.nan)
+    diff = np.full((3, CODES), np.nan)
+    for line in log.splitlines():
+        if not line.startswith("point "):
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise SystemExit(f"dcsearch: garbled line '{line}'")
+        run, code = int(float(fields[1])), int(float(fields[2]))
+        vref[run, code] = float(fields[3])
+        diff[run, code] = float(fields[4])
+    if not np.all(np.isfinite(vref)) or not np.all(np.isfinite(diff)):
+        raise SystemExit("dcsearch: the code table has missing points")
+    return vref, diff
+
+
+def code_table(folder, name, vdd, shift=0.0):
+    """Sweep every code in both swap states and with the half cell on."""
+    shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift) if shift else ""
+    text = f"DC code table {name}\n" + DUT.format(**paths()) + table_control(vdd, shift_text)
+    return parse_table(run_deck(folder, name, text))
+
+
+def search(vref, threshold=0.0):
+    """Run the SAR on the table, keeping a bit while state 1 sits above state 0."""
+    return sar_search(lambda trial: vref[1, trial] - vref[0, trial] > threshold, bits=BITS)
+
+
+def trim_figures(vref, diff):
+    """Return the trim step at VREF, the input-referred step, both in mV, and G."""
+    step = (vref[0, -1] - vref[0, 0]) / (CODES - 1) * 1e3
+    step_in = abs(diff[0, -1] - diff[0, 0]) / (CODES - 1) * 1e3
+    if step <= 0 or step_in <= 0:
+        raise SystemExit(f"dcsearch: trim moves VREF the wrong way ({step:.3g} mV a code)")
+    return step, step_in, step / step_in
+
+
+def paths():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("dcsearch: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return {"header": header, "netlist": netlist, "root": ROOT}
+
+
+def tempco(folder, vdd, shift_mv):
+    """Search at the header's temperature, then sweep -40 to 100 C with the code held."""
+    results = {}
+    for label, shift in (("matched", 0.0), ("plus", shift_mv * 1e-3), ("minus", -shift_mv * 1e-3)):
+        vref, diff = code_table(folder, f"table_{label}", vdd, shift)
+        code = search(vref)
+        shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift) if shift else ""
+        text = (f"DC temperature sweep {label}\n" + DUT.format(**paths()) +
+                SWEEP.format(vdd=vdd, name=f"sweep_{label}", shift=shift_text,
+                             set_code=set_code(code, vdd)))
+        run_deck(folder, f"sweep_{label}", text)
+        wave = read_wrdata(os.path.join(folder, f"sweep_{label}.txt"), ["vref"])
+        tc = box_tc_ppm(wave["time"], wave["vref"])
+        print(f"dcsearch: {label}, code {code:05b}, VREF at 27 C {vref[2, code]:.5f} V, "
+              f"TC {tc:.2f} ppm/C", flush=True)
+        results[label] = (code, tc, vref, diff)
+
+    code, tc, vref, diff = results["matched"]
+    step, step_in, gain = trim_figures(vref, diff)
+    print(figure_line("code", code))
+    print(figure_line("vref_27_v", vref[2, code]))
+    print(figure_line("tc_matched_ppm", tc))
+    print(figure_line("tc_plus_ppm", results["plus"][1]))
+    print(figure_line("tc_minus_ppm", results["minus"][1]))
+    print(figure_line("tc_ppm", max(result[1] for result in results.values())))
+    print(figure_line("trim_step_mv", step))
+    print(figure_line("input_step_mv", step_in))
+    print(figure_line("gain_g", gain))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["tempco"])
+    parser.add_argument("--shift-mv", type=float, default=2.2,
+                        help="threshold shift of one input device for the offset cases")
+    args = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "dcsearch"))
+    os.makedirs(folder, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if args.mode == "tempco":
+        tempco(folder, vdd, args.shift_mv)
+
+
+if __name__ == "__main__":
+    main()
