@@ -25,8 +25,8 @@ DUT = """\
 * supply and control levels
 vsup vdd 0 {{vdd}}
 vswap swap 0 0
-vsample sample 0 0
-vstrobe strobe 0 0
+vsample sample 0 {sample}
+vstrobe strobe 0 {strobe}
 vhalf half 0 0
 vcode4 code4 0 0
 vcode3 code3 0 0
@@ -37,7 +37,7 @@ vcode0 code0 0 0
 * the IP and its load
 xdut vdd 0 vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
-"""
+{extra}"""
 
 # Every operating point of the table is printed as one 'point' line, so a
 # point that fails to converge leaves a gap that the parser reports.
@@ -63,7 +63,7 @@ def set_code(code, vdd):
                    for bit in range(BITS - 1, -1, -1))
 
 
-def table_control(vdd, shift_text):
+def table_control(vdd, shift_text, tail=""):
     """Unroll the table: each swap state with the half cell off, then state 0 with it on."""
     lines = [".control", "set num_threads=1", shift_text]
     for run in range(3):
@@ -75,7 +75,7 @@ def table_control(vdd, shift_text):
             lines.append("let vr = v(vref)")
             lines.append("let diff = v(xdut.s2) - v(xdut.s1)")
             lines.append(f'echo "point {run} {code} $&vr $&diff"')
-    lines += [".endc", ".end", ""]
+    lines += [tail, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -119,6 +119,38 @@ def code_table(folder, name, vdd, shift=0.0):
     return parse_table(run_deck(folder, name, text))
 
 
+def comparator_control(vdd):
+    """Return the transient that finds the hold step and the comparator's threshold."""
+    lines = [f"alter vcode{bit} dc = {vdd if MID_CODE >> bit & 1 else 0}" for bit in range(BITS)]
+    lines += ["alter vswap dc = 0", "alter vhalf dc = 0",
+              "save v(vref) v(xdut.held) v(cmp)",
+              "tran 5n 102u 0 20n",
+              "wrdata comparator.txt v(vref) v(xdut.held) v(cmp)"]
+    return "\n".join(lines)
+
+
+# bench sources for the comparator run: track until 4 us, then strobe every
+# 2 us while a current ramp moves VREF through the held level
+SAMPLE = "pwl(0 0 0.1u 0 0.101u {vdd} 4u {vdd} 4.001u 0)"
+STROBE = "pulse(0 {vdd} 7u 1n 1n 0.5u 2u 48)"
+INJECT = "iinj 0 vref pwl(0 0 5.5u 0 5.501u -100n 101.5u 100n)\n"
+
+
+def comparator_figures(folder, vdd):
+    """Return the hold step and the comparator threshold (VREF - held at the flip) in V."""
+    wave = read_wrdata(os.path.join(folder, "comparator.txt"), ["vref", "held", "cmp"])
+    time = wave["time"]
+    step = float(np.interp(5e-6, time, wave["held"] - wave["vref"]))
+    strobes = 7e-6 + 2e-6 * np.arange(48)
+    before = np.interp(strobes - 10e-9, time, wave["vref"] - wave["held"])
+    decisions = np.interp(strobes + 0.45e-6, time, wave["cmp"]) > vdd / 2
+    flips = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if decisions[0] or not decisions[-1] or flips.size != 1:
+        raise SystemExit(f"dcsearch: comparator decisions {decisions.astype(int)} have no single flip")
+    flip = flips[0]
+    return step, float(0.5 * (before[flip] + before[flip + 1]))
+
+
 def search(vref, threshold=0.0):
     """Run the SAR on the table, keeping a bit while state 1 sits above state 0."""
     return sar_search(lambda trial: vref[1, trial] - vref[0, trial] > threshold, bits=BITS)
@@ -133,12 +165,13 @@ def trim_figures(vref, diff):
     return step, step_in, step / step_in
 
 
-def paths():
+def paths(sample="0", strobe="0", extra=""):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("dcsearch: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    return {"header": header, "netlist": netlist, "root": ROOT}
+    return {"header": header, "netlist": netlist, "root": ROOT,
+            "sample": sample, "strobe": strobe, "extra": extra}
 
 
 def tempco(folder, vdd, shift_mv):
@@ -171,9 +204,28 @@ def tempco(folder, vdd, shift_mv):
     print(figure_line("gain_g", gain))
 
 
+def mismatch(folder, vdd):
+    """Search one mismatch sample, with its own hold step and comparator threshold."""
+    shift_text = ""
+    extra = INJECT
+    text = (f"DC code table and comparator\n" +
+            DUT.format(**paths(SAMPLE.format(vdd=vdd), STROBE.format(vdd=vdd), extra)) +
+            table_control(vdd, shift_text, comparator_control(vdd)))
+    vref, diff = parse_table(run_deck(folder, "mismatch", text))
+    step, threshold = comparator_figures(folder, vdd)
+    code = search(vref, step + threshold)
+    print(f"dcsearch: hold step {step * 1e3:.3f} mV, comparator threshold {threshold * 1e3:.3f} mV, "
+          f"code {code:05b}", flush=True)
+    print(figure_line("code", code))
+    print(figure_line("hold_step_mv", step * 1e3))
+    print(figure_line("comparator_offset_mv", threshold * 1e3))
+    print(figure_line("vref_cal_mv", vref[2, code] * 1e3))
+    print(figure_line("vref_uncal_mv", vref[0, MID_CODE] * 1e3))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["tempco"])
+    parser.add_argument("mode", choices=["tempco", "mismatch"])
     parser.add_argument("--shift-mv", type=float, default=2.2,
                         help="threshold shift of one input device for the offset cases")
     args = parser.parse_args()
@@ -182,6 +234,8 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if args.mode == "tempco":
         tempco(folder, vdd, args.shift_mv)
+    else:
+        mismatch(folder, vdd)
 
 
 if __name__ == "__main__":

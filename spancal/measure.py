@@ -1,9 +1,4 @@
-"""Measurements on ngspice results: wrdata files, temperature coefficient,
-settling, ripple, loop gain and phase margin, SAR search, printed figures.
-
-Every function raises ValueError on input it cannot measure honestly
-(missing, garbled, non-finite, mismatched), never returns a guess.
-"""
+"""Measurements on ngspice results"""
 
 import math
 
