@@ -112,9 +112,10 @@ def parse_table(log):
     return vref, diff
 
 
-def code_table(folder, name, vdd, shift=0.0):
+def code_table(folder, name, vdd, shift=0.0, shift_text=""):
     """Sweep every code in both swap states and with the half cell on."""
-    shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift) if shift else ""
+    if shift:
+        shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift)
     text = f"DC code table {name}\n" + DUT.format(**paths()) + table_control(vdd, shift_text)
     return parse_table(run_deck(folder, name, text))
 
@@ -223,9 +224,38 @@ def mismatch(folder, vdd):
     print(figure_line("vref_uncal_mv", vref[0, MID_CODE] * 1e3))
 
 
+def tap_ratio(folder, vdd, raise_ppm):
+    """Search with every segment of one R2b raised, and compare with the tap-ratio prediction."""
+    vref, diff = code_table(folder, "table_matched", vdd)
+    code = search(vref)
+    step, step_in, gain = trim_figures(vref, diff)
+    lines = []
+    for segment in range(1, 5):
+        for part in ("rhead", "rbody"):
+            device = f"@r.xdut.xcore.xr2bb{segment}.{part}[resistance]"
+            lines.append(f"let raised = {device} * (1 + {raise_ppm}e-6)")
+            lines.append(f"alter {device} = $&raised")
+    lines += ["op", "let vb = v(xdut.xcore.vb)", "let tap = v(xdut.xcore.tapb)",
+              'echo "tap $&vb $&tap"', ""]
+    raised, _ = code_table(folder, "table_raised", vdd, shift_text="\n".join(lines))
+    log = open(os.path.join(folder, "table_raised.log")).read()
+    match = re.search(r"^tap (\S+) (\S+)$", log, re.M)
+    if not match:
+        raise SystemExit("dcsearch: no tap voltages in table_raised.log")
+    branch, tap = float(match.group(1)), float(match.group(2))
+    ratio = tap / branch
+    predicted = gain * branch * ratio * (1 - ratio) * raise_ppm * 1e-6
+    code_raised = search(raised)
+    moved = raised[2, code_raised] - vref[2, code]
+    print(f"dcsearch: k = {ratio:.4f}, code {code:05b} then {code_raised:05b}", flush=True)
+    print(figure_line("tap_ratio_k", ratio))
+    print(figure_line("vref_move_mv", moved * 1e3))
+    print(figure_line("predicted_move_mv", abs(predicted) * 1e3))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["tempco", "mismatch"])
+    parser.add_argument("mode", choices=["tempco", "mismatch", "tapratio"])
     parser.add_argument("--shift-mv", type=float, default=2.2,
                         help="threshold shift of one input device for the offset cases")
     args = parser.parse_args()
@@ -234,8 +264,10 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if args.mode == "tempco":
         tempco(folder, vdd, args.shift_mv)
-    else:
+    elif args.mode == "mismatch":
         mismatch(folder, vdd)
+    else:
+        tap_ratio(folder, vdd, 1000)
 
 
 if __name__ == "__main__":
