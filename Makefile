@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard design/*.net)))
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic sim test unit signoff clean
 
 all: netlists logic
 
@@ -28,6 +28,34 @@ logic: build/rtl/ref_cal_cosim.vvp
 build/rtl/ref_cal_cosim.vvp: rtl/ref_cal.sv rtl/ref_cal_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s ref_cal_cosim -o $@ $^
+
+# main job: one typical power-up with calibration
+CALIBRATE_RUN := build/signoff/spancal_ref.sim.calibrate/spec/calibrate/tt
+
+sim: all build/.requirements
+	signoff sim signoff/spancal_ref.toml calibrate --corner tt
+	$(PYTHON) tools/plot_calibrate.py $(CALIBRATE_RUN)/calibrate.txt build/calibrate_tt.png
+
+# Python packages that the measurements and plots import
+build/.requirements: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# what CI runs
+test: all unit signoff
+
+unit: build/.requirements
+	$(PYTHON) -m unittest discover -s tests -v
+
+# Each configuration is run whole. SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not.
+signoff: all build/.requirements
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build
