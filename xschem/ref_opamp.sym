@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
+B 4 -80 -20 80 180 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 165 0 0 0.2 0.2 {}
+T {@name} -70 185 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
@@ -26,11 +26,14 @@ L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=out dir=inout}
 T {out} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=swap dir=inout}
-T {swap} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=bias dir=inout}
+T {bias} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=s1 dir=inout}
-T {s1} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=swap dir=inout}
+T {swap} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=s2 dir=inout}
-T {s2} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=s1 dir=inout}
+T {s1} -75 134 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=s2 dir=inout}
+T {s2} -75 154 0 0 0.15 0.15 {}
