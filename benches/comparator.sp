@@ -3,7 +3,7 @@ comparator decisions, kickback and offset
 .param vcm=0.6
 
 * comparator and its output load
-xdut vdd 0 inp inn vdd strobe cmp ref_comparator
+xdut vdd 0 inp inn strobe cmp ref_comparator
 xload cmp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 vvdd vdd 0 {vdd}
 

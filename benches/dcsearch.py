@@ -24,7 +24,7 @@ DUT = """\
 
 * supply and control levels
 vsup vdd 0 {{vdd}}
-vswap swap 0 0
+vswap swap 0 {swap}
 vsample sample 0 {sample}
 vstrobe strobe 0 {strobe}
 vhalf half 0 0
@@ -120,19 +120,23 @@ def code_table(folder, name, vdd, shift=0.0, shift_text=""):
     return parse_table(run_deck(folder, name, text))
 
 
-def comparator_control(vdd):
+def comparator_control(vdd, code):
     """Return the transient that finds the hold step and the comparator's threshold."""
-    lines = [f"alter vcode{bit} dc = {vdd if MID_CODE >> bit & 1 else 0}" for bit in range(BITS)]
-    lines += ["alter vswap dc = 0", "alter vhalf dc = 0",
-              "save v(vref) v(xdut.held) v(cmp)",
-              "tran 5n 102u 0 20n",
-              "wrdata comparator.txt v(vref) v(xdut.held) v(cmp)"]
+    lines = [".control", "set num_threads=1", set_code(code, vdd), "op", "let vr = v(vref)",
+             'echo "check $&vr"',
+             "save v(vref) v(xdut.held) v(cmp)",
+             "tran 5n 102u 0 20n",
+             "wrdata comparator.txt v(vref) v(xdut.held) v(cmp)",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# bench sources for the comparator run: track until 4 us, then strobe every
-# 2 us while a current ramp moves VREF through the held level
+# Bench sources for the comparator run, as in calibration: track in state 0
+# until 4 us, swap at 4.5 us, then strobe every 2 us while a current ramp
+# moves VREF through the held level. The same sources, at zero, stand in the
+# table run, so that both runs parse the same devices and draw the same mismatch.
 SAMPLE = "pwl(0 0 0.1u 0 0.101u {vdd} 4u {vdd} 4.001u 0)"
+SWAP = "pwl(0 0 4.5u 0 4.501u {vdd})"
 STROBE = "pulse(0 {vdd} 7u 1n 1n 0.5u 2u 48)"
 INJECT = "iinj 0 vref pwl(0 0 5.5u 0 5.501u -100n 101.5u 100n)\n"
 
@@ -141,7 +145,7 @@ def comparator_figures(folder, vdd):
     """Return the hold step and the comparator threshold (VREF - held at the flip) in V."""
     wave = read_wrdata(os.path.join(folder, "comparator.txt"), ["vref", "held", "cmp"])
     time = wave["time"]
-    step = float(np.interp(5e-6, time, wave["held"] - wave["vref"]))
+    step = float(np.interp(4.4e-6, time, wave["held"]) - np.interp(3.9e-6, time, wave["vref"]))
     strobes = 7e-6 + 2e-6 * np.arange(48)
     before = np.interp(strobes - 10e-9, time, wave["vref"] - wave["held"])
     decisions = np.interp(strobes + 0.45e-6, time, wave["cmp"]) > vdd / 2
@@ -166,13 +170,13 @@ def trim_figures(vref, diff):
     return step, step_in, step / step_in
 
 
-def paths(sample="0", strobe="0", extra=""):
+def paths(sample="0", strobe="0", extra="", swap="0"):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("dcsearch: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     return {"header": header, "netlist": netlist, "root": ROOT,
-            "sample": sample, "strobe": strobe, "extra": extra}
+            "sample": sample, "strobe": strobe, "extra": extra, "swap": swap}
 
 
 def tempco(folder, vdd, shift_mv):
@@ -207,12 +211,21 @@ def tempco(folder, vdd, shift_mv):
 
 def mismatch(folder, vdd):
     """Search one mismatch sample, with its own hold step and comparator threshold."""
-    shift_text = ""
-    extra = INJECT
-    text = (f"DC code table and comparator\n" +
-            DUT.format(**paths(SAMPLE.format(vdd=vdd), STROBE.format(vdd=vdd), extra)) +
-            table_control(vdd, shift_text, comparator_control(vdd)))
-    vref, diff = parse_table(run_deck(folder, "mismatch", text))
+    text = ("DC code table\n" +
+            DUT.format(**paths(SAMPLE.format(vdd=vdd), STROBE.format(vdd=vdd), INJECT)) +
+            table_control(vdd, ""))
+    vref, diff = parse_table(run_deck(folder, "mismatch_table", text))
+
+    # weigh near balance, where the search makes its last decisions
+    balance = search(vref)
+    text = ("Comparator threshold on the real nodes\n" +
+            DUT.format(**paths(SAMPLE.format(vdd=vdd), STROBE.format(vdd=vdd), INJECT,
+                               SWAP.format(vdd=vdd))) +
+            comparator_control(vdd, balance))
+    log = run_deck(folder, "mismatch_comparator", text)
+    match = re.search(r"^check (\S+)$", log, re.M)
+    if not match or abs(float(match.group(1)) - vref[0, balance]) > 1e-6:
+        raise SystemExit("dcsearch: the comparator run does not reproduce the table's operating point")
     step, threshold = comparator_figures(folder, vdd)
     code = search(vref, step + threshold)
     print(f"dcsearch: hold step {step * 1e3:.3f} mV, comparator threshold {threshold * 1e3:.3f} mV, "

@@ -26,7 +26,7 @@ xcore vdd 0 gate drive s1 s2 swap vref ref_core
 xtrim vdd 0 gate code4 code3 code2 code1 code0 half s1 s2 ref_trimdac
 xstart vdd 0 gate ready ref_startup
 xhold vdd 0 vref sample held ref_hold
-xcmp vdd 0 vref held swap strobe cmp ref_comparator
+xcmp vdd 0 vref held strobe cmp ref_comparator
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
 
 * double injection at the break, v(gate) = v(drive) + vinj

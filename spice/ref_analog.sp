@@ -13,6 +13,6 @@ xstart vdd vss gate ready ref_startup
 
 * VREF held in state 0, weighed against VREF in state 1
 xhold vdd vss vref sample held ref_hold
-xcmp vdd vss vref held swap strobe cmp ref_comparator
+xcmp vdd vss vref held strobe cmp ref_comparator
 
 .ends
