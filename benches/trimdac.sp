@@ -2,8 +2,8 @@ Trim DAC code sweep
 
 * stand in for the core's master
 vvdd vdd 0 {vdd}
-xmaster gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-ibias gate 0 4u
+xmaster gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ibias gate 0 3.3u
 
 * measure the DAC's own supply current
 vsupply vdd vdac 0

@@ -23,3 +23,37 @@ With a standard-threshold NMOS load, the load's gate-source voltage at ff and 10
 ## Trim DAC copy chain after the move to LVT mirrors
 
 The DAC's bias first copied the gate line through six pfet_01v8 of W = 1 um, L = 8 um in series, sized against a standard-threshold master. Once the master became pfet_01v8_lvt, that chain no longer copied the master's current density. Two pfet_01v8_lvt of the same size in series now copy about 260 nA into a diode of six units, so a unit cell sinks 44 nA at tt (Ib x Rs = 0.107 mV at the input). The cells keep their current with s1 and s2 at 1.42 V.
+
+## Core mirrors too small for the mismatch row
+
+The first core used pfet_01v8_lvt mirrors of W = 12 um, L = 8 um (96 um2) at a gm/Id near 5.7. The mismatch bench gave 4.97 mV sigma after calibration, because the mirrors are outside the swap. Single-device runs at tt showed 1.2, 2.9 and 1.9 mV at VREF for 1 mV of threshold shift in A, B and OUT, and only 0.03 and 0.19 mV for the master and Q3's mirror. A, B and OUT are now W = 18 um, L = 20 um (360 um2, gm/Id near 4.5), and the master, Q3's mirror and every other copy of the gate line are short and small to keep the gate line's pole high. The mismatch bench gives 2.94 mV sigma.
+
+## Loop gain read across a positive local loop
+
+The op-amp's tail bias first took its gate from the op-amp output. With the loop broken between the op-amp output and the gate line, that bias sat on the driving side and formed a positive local loop there, so the double-injection return ratio was negative at DC and its phase margin meant nothing. The tail bias now takes the gate line through its own port (bias), which is the same node in the closed circuit, and the return ratio starts at 0 degrees.
+
+## Op-amp supply rejection at the corners
+
+After the mirrors grew, PSRR at 10 kHz was 36 dB at ss_cold. The tail source had 0.15 V across it and its current followed vdd, and the cancel capacitor CX did not return all of the Miller capacitor's current. The changes, each checked with the psrr bench:
+
+- The pair moved into a well on the tail, which removes its body effect and gives the tail 0.2 V more at ss_cold.
+- The tail source and its bias chain were lengthened (tail L = 6 um, bias copy L = 20 um, NMOS mirror L = 8 um), so the tail current ignores vdd.
+- The pair's well on the tail then left it only 0.24 V of drain-source voltage at ff_hot, and the first stage's gain fell to about 14. A wider NMOS load with half the degeneration restored 0.33 V.
+- CX was made 5 % larger than CC, because the pair's output conductance takes part of the current that the load mirror returns.
+
+PSRR at 10 kHz is now 56 to 62 dB.
+
+## Second stage out of step with the load
+
+The wider load changed its current density, and the second stage was left at its old size. The first stage then had to hold its output 100 mV away from its diode node, which put 1.8 mV of systematic offset on the input at ff_hot, and TC rose to 180 ppm/C. The second stage is now scaled from the load by the current ratio (W = 13.6 um and 9.4 kOhm of degeneration), and the systematic offset is 51 uV.
+
+## Comparator input coupled supply edges into VREF
+
+The ripple bench gave 3.4 to 4.2 mV p-p. With the comparator idle, its VREF input device sat in depletion with its well at vdd, and its 68 fF of gate-to-well capacitance stepped VREF by 3.3 % of every supply edge.
+
+Two fixes failed before the present one:
+
+- An input switch, opened after calibration, closed at every swap with its floating side at some other voltage, and its charge moved the held sample by 19 mV.
+- A switch on the VREF side alone gave the two inputs unequal source impedance. The kickback then decided every comparison.
+
+The pair now sits in a well on its tail, and an NMOS parks the tail and the well at vss between strobes. The well's own capacitance to the substrate keeps supply edges away, and every decision starts from the same charge. Ripple is now 0.22 to 0.24 mV p-p.

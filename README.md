@@ -1,0 +1,114 @@
+# spancal reference
+
+spancal reference is a 0.6 V curvature-compensated bandgap reference for the reference input of a pipeline ADC on SKY130. A PMOS mirror forces one current into two bipolar branches, and a two-stage op-amp holds their tapped nodes equal. A third PNP (Q3) at the temperature-flat branch current, with R4 from both core nodes into it, cancels the VT ln T bow. A copy of the branch current through R3 gives VREF. At every power-up a SystemVerilog SAR removes the op-amp's offset: it swaps the input pair and its mirror load together, samples VREF in one state, weighs it against VREF in the other with a StrongARM comparator, and sets a 5-bit current trim in the op-amp's source resistors.
+
+```
+ vdd (10 ohm, shared with logic)
+  |
+  +-- ref_startup --------> gate line, ready
+  +-- ref_trimdac <-------- code[4:0], half         trim current into s1, s2
+  +-- ref_core: master, mirrors A B C, OUT with RC-fed gate, Q1, Q2 x 24, Q3, R1, R2a/R2b, R4, R3
+  |      taps --> ref_opamp (swap, s1, s2) --> second stage into the master (gate line)
+  |      vref ---------------------------------------------------------------> VREF (2 pF)
+  |        +--> ref_hold (sample) --> held --+
+  |        +---------------------------------+--> ref_comparator (strobe) --> cmp
+  |
+  clk, rst_n, ready, cmp --> ref_cal (SAR) --> swap, sample, strobe, code[4:0], half, done
+```
+
+![Power-up at tt](doc/calibrate_tt.png)
+
+The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the five trial bits follow from about 38 us, and done rises at 93 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
+
+## Results
+
+Every figure below comes from `signoff run signoff/spancal_ref.toml` on the schematics of the six leaves, with the logic in d_cosim where the row says so. No block is drawn or extracted yet, and no figure comes from a model. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives).
+
+| Row | Limit | Result | Worst at | Bench | Source |
+|---|---|---|---|---|---|
+| VREF after calibration, typical | 0.594 to 0.606 V | 0.6027 V | tt | calibrate | schematic with logic |
+| VREF after calibration, every corner | 0.588 to 0.612 V | 0.6013 to 0.6030 V | ss_cold, ff_hot | calibrate | schematic with logic |
+| Calibration done and VREF within 1 % | at most 120 us | 92.4 to 97.4 us | ss_cold | calibrate | schematic with logic |
+| Supply current after calibration | at most 40 uA | 34.9 uA | tt | calibrate | schematic with logic |
+| TC, box, -40 to 100 C | at most 35 ppm/C | 10.1 to 14.8 ppm/C | ff_hot | tempco | schematic |
+| TC stretch goal | at most 15 ppm/C | 14.6 ppm/C | tt | tempco | schematic |
+| VREF sigma after calibration (30 samples) | at most 4 mV | 2.94 mV | tt | mismatch | schematic |
+| VREF sigma before calibration (30 samples) | printed | 12.5 mV | tt | mismatch | schematic |
+| PSRR at 10 kHz | at least 45 dB | 56.4 to 62.1 dB | tt | psrr | schematic |
+| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.22 to 0.24 mV | ff_hot | ripple | schematic |
+| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.74 and 0.84 uV/rtHz | tt, 100 C | noise | schematic |
+| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 55.6 to 58.0 deg | ss_cold | stability | schematic |
+| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 55.7 to 58.1 deg | ss_cold | stability | schematic |
+| Start-up from a 10 us ramp | at most 40 us | 16.4 to 21.9 us | ss_cold | startup | schematic |
+| Start-up from a 1 ms ramp | at most 1040 us | 621 to 871 us | ss_cold | startup | schematic |
+| Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | schematic |
+| Model against transistors | at most 1.5 mV | not built | | model | |
+| Logic bench failures | 0 | 0 | | logic | RTL |
+| Unknown outputs after reset | 0 | 0 | | logic | RTL |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.3 ns | | flow | routed layout |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.108 ns | | flow | routed layout |
+| Violations after detailed routing | 0 | 0 | | flow | routed layout |
+
+The TC figure is the worst of three searches at each corner: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV. The same runs print the gain from op-amp offset to VREF (G = 12.8 to 13.5, from the trim step) and the trim step at VREF (2.95 to 3.11 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.21) and from the tap resistors (about 0.20).
+
+What is not built or not met yet stands in signoff/pending, which CI prints. The Verilog-A model, the drawn core, the planted faults and the datasheet are among those items.
+
+## Getting started
+
+The project needs these tools on PATH, as on the SKY130 design machines: `signoff`, ngspice 45, xschem, Icarus Verilog 13, Verilator, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`. The PDK must be at `$PDK_ROOT` (sky130A). The Python packages are installed by the commands below from requirements.txt (numpy and matplotlib). scipy is not used, because the measurements need only numpy.
+
+To build everything and run the main job, one typical power-up with calibration, use:
+
+```
+make sim
+```
+
+It prints VREF, the final code, the settle time and the supply current, and writes build/calibrate_tt.png.
+
+To run the tests, use:
+
+```
+make test
+```
+
+It builds the netlists and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
+
+`signoff` is the project's sign-off tool and a tool that the project needs. Only SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
+
+## Blocks
+
+| Cell | View | Ports | Function |
+|---|---|---|---|
+| ref_core | xschem | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT, Q1, 24 Q2, Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
+| ref_opamp | xschem | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
+| ref_trimdac | xschem | vdd vss gate code4 code3 code2 code1 code0 half s1 s2 | binary sink cells of 1 to 16 units and a half unit, steered by PMOS switches to s1 (bit set) or s2 |
+| ref_startup | xschem | vdd vss gate ready | pulls the gate line down until a copy of the core current trips a detector, then lets go and raises ready |
+| ref_hold | xschem | vdd vss vref sample held | transmission gate with half-size dummies and a 2 pF MIM capacitor |
+| ref_comparator | xschem | vdd vss inp inn strobe cmp | PMOS-input StrongARM with an SR latch, cmp high when inp is above inn |
+| ref_analog | SPICE | vdd vss vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready | the leaves and their wiring |
+| ref_cal | SystemVerilog | clk rst_n ready cmp swap sample strobe code[4:0] half done | power-up SAR, with the wrapper ref_cal_cosim for d_cosim |
+
+Two ports go beyond a plain netlist of the reference. The op-amp's output leaves ref_core as drive and meets the gate line in ref_analog, so that the stability testbench can break the loop there. The op-amp's tail bias takes its gate from the gate line through bias, so that a broken loop still biases the tail as the closed one does.
+
+The IP's pins are vdd, vss, vref, clk (2 MHz), rst_n (the chip's power-on reset, released with vdd above 1.55 V), done and code[4:0].
+
+## Calibration
+
+ref_cal holds the reset code 11111 with the sample switch closed until rst_n and ready are both high, waits 48 clocks, and then decides five bits, MSB first. For each bit it tracks VREF in state 0 for 10 clocks, opens the sample switch for one clock, settles in state 1 for 10 clocks, and strobes the comparator once. A bit is kept when the comparator reports VREF in state 1 above the held state-0 value. At done it sets the half-weight cell, returns to state 0, and stops the comparator's clock. The counts are parameters of ref_cal.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design | device lists of the leaves, with the reason for each size beside the device |
+| xschem | leaf schematics and symbols, written from design by tools/schgen.py |
+| spice | ref_analog |
+| rtl | ref_cal, its d_cosim wrapper, its self-checking testbench and the bench script |
+| flow | the OpenROAD flow script and constraints for ref_cal |
+| benches | ngspice testbenches and the scripts that post-process them |
+| spancal | measurement code (box TC, settle time, peak-to-peak, loop gain and phase margin, SAR search) |
+| tests | unit tests of the measurement code, with their inputs in tests/cases |
+| signoff | the sign-off configuration, its locked limits and the pending list |
+| doc | the design review table, the design failures, and the plot |
+
+The schematics in xschem are generated from design/*.net by `make`, which also writes the netlists into build/xschem. doc/calibrate_tt.png is generated by tools/plot_calibrate.py from the calibrate run at tt.
