@@ -26,7 +26,7 @@ The DAC's bias first copied the gate line through six pfet_01v8 of W = 1 um, L =
 
 ## Core mirrors too small for the mismatch row
 
-The first core used pfet_01v8_lvt mirrors of W = 12 um, L = 8 um (96 um2) at a gm/Id near 5.7. The mismatch bench gave 4.97 mV sigma after calibration, because the mirrors are outside the swap. Single-device runs at tt showed 1.2, 2.9 and 1.9 mV at VREF for 1 mV of threshold shift in A, B and OUT, and only 0.03 and 0.19 mV for the master and Q3's mirror. A, B and OUT are now W = 18 um, L = 20 um (360 um2, gm/Id near 4.5), and the master, Q3's mirror and every other copy of the gate line are short and small to keep the gate line's pole high. The mismatch bench gives 2.94 mV sigma.
+The first core used pfet_01v8_lvt mirrors of W = 12 um, L = 8 um (96 um2) at a gm/Id near 5.7. The mismatch bench gave 4.97 mV sigma after calibration, because the mirrors are outside the swap. Runs at tt with one device's threshold shifted by 1 mV moved VREF by 1.2, 2.9 and 1.9 mV for A, B and OUT, and by only 0.03 and 0.19 mV for the master and Q3's mirror. A, B and OUT are now W = 18 um, L = 20 um (360 um2, gm/Id near 4.5), and the master, Q3's mirror and every other copy of the gate line are short and small to keep the gate line's pole high. The mismatch bench gives 2.94 mV sigma.
 
 ## Loop gain read across a positive local loop
 
@@ -36,7 +36,7 @@ The op-amp's tail bias first took its gate from the op-amp output. With the loop
 
 After the mirrors grew, PSRR at 10 kHz was 36 dB at ss_cold. The tail source had 0.15 V across it and its current followed vdd, and the cancel capacitor CX did not return all of the Miller capacitor's current. The changes, each checked with the psrr bench:
 
-- The pair moved into a well on the tail, which removes its body effect and gives the tail 0.2 V more at ss_cold.
+- The pair moved into a well on the tail, which removes its body effect and gives the tail source about 60 mV more at ss_cold.
 - The tail source and its bias chain were lengthened (tail L = 6 um, bias copy L = 20 um, NMOS mirror L = 8 um), so the tail current ignores vdd.
 - The pair's well on the tail then left it only 0.24 V of drain-source voltage at ff_hot, and the first stage's gain fell to about 14. A wider NMOS load with half the degeneration restored 0.33 V.
 - CX was made 5 % larger than CC, because the pair's output conductance takes part of the current that the load mirror returns.
