@@ -1,7 +1,4 @@
-"""Known-answer tests for spancal.measure.
-
-Run from the root: python3 -m unittest discover -s tests -v
-"""
+"""Measurement tests"""
 
 import math
 import os

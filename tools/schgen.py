@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Schematic writer
-
-Types out an xschem leaf (.sch and .sym) from a device list in design/NAME.net.
-Every pin gets a net label, and the text after ';' on a device line is placed
-beside the device as its sizing note.
-"""
+"""Schematic writer"""
 import os
 import re
 import sys

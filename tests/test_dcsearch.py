@@ -1,0 +1,140 @@
+"""DC search tests"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import dcsearch  # noqa: E402
+
+CODES = np.arange(32)
+STEP = 3e-3
+
+
+def table(balance, step=STEP):
+    """State 0 rises and state 1 falls with the code, crossing at balance."""
+    vref = np.empty((3, 32))
+    vref[0] = 0.6 + (CODES - balance) * step / 2
+    vref[1] = 0.6 - (CODES - balance) * step / 2
+    vref[2] = vref[0] + step / 2
+    return vref
+
+
+def write_comparator(folder, flip, vdd=1.8, held=0.6, first=-10e-3, last=10e-3, hold_step=0.0):
+    """Write a comparator run whose decisions turn high at strobe index flip."""
+    time = np.arange(0, 102e-6, 10e-9)
+    ramp = np.where(time < 5.5e-6, 0.0, np.interp(time, [5.5e-6, 101.5e-6], [first, last]))
+    vref = held + ramp
+    held_wave = np.full_like(time, held + hold_step)
+    held_wave[time < 4e-6] = vref[time < 4e-6]
+    strobes = 7e-6 + 2e-6 * np.arange(48)
+    cmp = np.zeros_like(time)
+    if flip is not None:
+        cmp[time >= strobes[flip] + 5e-9] = vdd
+    with open(os.path.join(folder, "comparator.txt"), "w") as handle:
+        for row in zip(time, vref, time, held_wave, time, cmp):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return strobes
+
+
+class Search(unittest.TestCase):
+    def test_balance_found(self):
+        for balance, expected in ((19.3, 19), (19.7, 19), (4.2, 4), (27.9, 27)):
+            code = dcsearch.search(table(balance))
+            print(f"  balance {balance} gives code {code}", file=sys.stderr)
+            self.assertEqual(code, expected)
+
+    def test_threshold_moves_code(self):
+        # a comparator threshold of two steps at VREF moves the result down by two codes
+        self.assertEqual(dcsearch.search(table(19.3), threshold=2 * STEP), 17)
+        self.assertEqual(dcsearch.search(table(19.3), threshold=-2 * STEP), 21)
+
+    def test_range_ends(self):
+        self.assertEqual(dcsearch.search(table(40.0)), 31)
+        self.assertEqual(dcsearch.search(table(-5.0)), 0)
+
+
+class TrimFigures(unittest.TestCase):
+    def test_known_gain(self):
+        vref = table(16.0)
+        diff = np.zeros((3, 32))
+        diff[0] = CODES * 0.23e-3
+        step, step_in, gain = dcsearch.trim_figures(vref, diff)
+        print(f"  step {step:.3f} mV, input {step_in:.3f} mV, G {gain:.2f}", file=sys.stderr)
+        self.assertAlmostEqual(step, 1.5, places=9)
+        self.assertAlmostEqual(step_in, 0.23, places=9)
+        self.assertAlmostEqual(gain, 1.5 / 0.23, places=9)
+
+    def test_wrong_sign_fails(self):
+        vref = table(16.0)
+        vref[0] = vref[0][::-1]
+        diff = np.zeros((3, 32))
+        diff[0] = CODES * 0.23e-3
+        with self.assertRaises(SystemExit):
+            dcsearch.trim_figures(vref, diff)
+
+
+class ComparatorFigures(unittest.TestCase):
+    def test_known_threshold(self):
+        with tempfile.TemporaryDirectory() as folder:
+            strobes = write_comparator(folder, flip=30)
+            step, threshold = dcsearch.comparator_figures(folder, 1.8)
+            ramp = np.interp(strobes - 10e-9, [5.5e-6, 101.5e-6], [-10e-3, 10e-3])
+            expected = 0.5 * (ramp[29] + ramp[30])
+            print(f"  threshold {threshold * 1e3:.3f} mV", file=sys.stderr)
+            self.assertAlmostEqual(threshold, expected, places=6)
+            self.assertGreater(threshold, 0)
+            self.assertAlmostEqual(step, 0.0, places=9)
+
+    def test_hold_step_sign(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=30, hold_step=0.5e-3)
+            step, _ = dcsearch.comparator_figures(folder, 1.8)
+            self.assertAlmostEqual(step, 0.5e-3, places=9)
+            write_comparator(folder, flip=30, hold_step=-0.2e-3)
+            step, _ = dcsearch.comparator_figures(folder, 1.8)
+            self.assertAlmostEqual(step, -0.2e-3, places=9)
+
+    def test_early_flip_gives_negative_threshold(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=10)
+            _, threshold = dcsearch.comparator_figures(folder, 1.8)
+            self.assertLess(threshold, 0)
+
+    def test_no_flip_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=None)
+            with self.assertRaises(SystemExit):
+                dcsearch.comparator_figures(folder, 1.8)
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                dcsearch.comparator_figures(folder, 1.8)
+
+
+class ParseTable(unittest.TestCase):
+    def test_gap_fails(self):
+        lines = [f"point {run} {code} 0.6 0.0" for run in range(3) for code in range(32) if code != 7]
+        with self.assertRaises(SystemExit):
+            dcsearch.parse_table("\n".join(lines))
+
+    def test_garbled_line_fails(self):
+        lines = [f"point {run} {code} 0.6 0.0" for run in range(3) for code in range(32)]
+        lines[5] = "point 0 5 0.6"
+        with self.assertRaises(SystemExit):
+            dcsearch.parse_table("\n".join(lines))
+
+    def test_complete_table(self):
+        lines = [f"point {run} {code} {0.5 + code * 1e-3} {run * 1e-4}" for run in range(3) for code in range(32)]
+        vref, diff = dcsearch.parse_table("\n".join(lines))
+        self.assertAlmostEqual(vref[1, 31], 0.531)
+        self.assertAlmostEqual(diff[2, 0], 2e-4)
+
+
+if __name__ == "__main__":
+    unittest.main()
