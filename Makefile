@@ -3,15 +3,19 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard design/*.net)))
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic sim test unit signoff clean
+.PHONY: all netlists logic sim test unit signoff clean FORCE
 
 all: netlists logic
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
-# schematics from their device lists
-xschem/%.sch: design/%.net tools/schgen.py
+# Schematics are written from their device lists on every run, so a
+# committed schematic can never lag its list.
+.PRECIOUS: xschem/%.sch
+xschem/%.sch: design/%.net tools/schgen.py FORCE
 	$(PYTHON) tools/schgen.py $<
+
+FORCE:
 
 # ref_core holds the op-amp, so netlist the op-amp first
 xschem/ref_core.sch: xschem/ref_opamp.sch
