@@ -17,10 +17,13 @@ CODES = 2 ** BITS
 MID_CODE = 0b10000
 INPUT_DEVICE = "@m.xdut.xcore.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
+# The loop multiplies the op-amp input by about 13, so reltol=1e-4 leaves VREF
+# uncertain by about 1 mV and lets DC sweeps jump between nearby solutions.
 DUT = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/ref_analog.sp
+.options reltol=1e-6
 
 * supply and control levels
 vsup vdd 0 {{vdd}}

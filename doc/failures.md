@@ -57,3 +57,7 @@ Two fixes failed before the present one:
 - A switch on the VREF side alone gave the two inputs unequal source impedance. The kickback then decided every comparison.
 
 The pair now sits in a well on its tail, and an NMOS parks the tail and the well at vss between strobes. The well's own capacitance to the substrate keeps supply edges away, and every decision starts from the same charge. Ripple is now 0.22 to 0.24 mV p-p.
+
+## DC sweeps jumped between nearby solutions
+
+At ff, 1.62 V and 100 C the tempco bench first gave 116 ppm/C for the matched search, with VREF jumping by 8 mV between -40 and -35 C and staying on the other branch. The loop multiplies an error at the op-amp input by about 13, and the simulator's default relative tolerance (reltol = 1e-4) accepts about 60 uV there, so a sweep that starts each point from the last one can settle a millivolt or more away. The DC search decks now set reltol = 1e-6, and the same case gives 17.4 ppm/C with a smooth curve. The calibrate transient gives the same VREF to 10 uV at either tolerance.
