@@ -23,8 +23,8 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - serious
      - With 1 pF from the gate line to vdd, the second stage's 1/gm loads the line and a 20 MHz supply square reaches OUT's VSG, giving 3.6 to 17 mV p-p on VREF.
      - As DR1, and OUT takes its gate through an RC (RO, 100 kOhm, and the MOS capacitor CO) to vdd.
-     - ripple bench with the square on vdd at every corner. The crossing at ff, 1.62 V, 100 C with low passives is still to be run.
-     - Made in signoff run at the three corners, 0.22 to 0.24 mV p-p. The crossing is not run yet.
+     - ripple bench with the square on vdd at every corner, and once at ff, 1.62 V, 100 C with low passives.
+     - Made in signoff run at the three corners, 0.22 to 0.24 mV p-p, and once at ff, 1.62 V, 100 C with low passives (doc/crossings.md), 0.30 mV p-p.
    * - DR3
      - serious
      - R2 and R4 shunt the core nodes, so the gain G from op-amp offset to VREF is 12 to 21 rather than 10, and noise and trim step grow with it.
