@@ -52,14 +52,15 @@ test: all unit signoff
 unit: build/.requirements
 	$(PYTHON) -m unittest discover -s tests -v
 
-# Each configuration is run whole. SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not.
+# Each configuration is run whole, after the pending list, so that the verdict
+# is the last line. SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not.
 signoff: all build/.requirements
+	@echo "signoff/pending:"
+	@cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

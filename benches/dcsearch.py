@@ -42,8 +42,6 @@ xdut vdd 0 vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready 
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
 {extra}"""
 
-# Every operating point of the table is printed as one 'point' line, so a
-# point that fails to converge leaves a gap that the parser reports.
 SWEEP = """\
 .control
 set num_threads=1
@@ -66,6 +64,8 @@ def set_code(code, vdd):
                    for bit in range(BITS - 1, -1, -1))
 
 
+# Every operating point of the table is printed as one 'point' line, so a
+# point that fails to converge leaves a gap that the parser reports.
 def table_control(vdd, shift_text, tail=""):
     """Unroll the table: each swap state with the half cell off, then state 0 with it on."""
     lines = [".control", "set num_threads=1", shift_text]
@@ -115,10 +115,8 @@ def parse_table(log):
     return vref, diff
 
 
-def code_table(folder, name, vdd, shift=0.0, shift_text=""):
+def code_table(folder, name, vdd, shift_text=""):
     """Sweep every code in both swap states and with the half cell on."""
-    if shift:
-        shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift)
     text = f"DC code table {name}\n" + DUT.format(**paths()) + table_control(vdd, shift_text)
     return parse_table(run_deck(folder, name, text))
 
@@ -186,9 +184,9 @@ def tempco(folder, vdd, shift_mv):
     """Search at the header's temperature, then sweep -40 to 100 C with the code held."""
     results = {}
     for label, shift in (("matched", 0.0), ("plus", shift_mv * 1e-3), ("minus", -shift_mv * 1e-3)):
-        vref, diff = code_table(folder, f"table_{label}", vdd, shift)
-        code = search(vref)
         shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift) if shift else ""
+        vref, diff = code_table(folder, f"table_{label}", vdd, shift_text)
+        code = search(vref)
         text = (f"DC temperature sweep {label}\n" + DUT.format(**paths()) +
                 SWEEP.format(vdd=vdd, name=f"sweep_{label}", shift=shift_text,
                              set_code=set_code(code, vdd)))

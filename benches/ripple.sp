@@ -36,26 +36,7 @@ if vref_start lt 0.5
   quit 1
 end
 
-* peak-to-peak over the last 5 us
-let vref_high = -1e9
-let vref_low = 1e9
-let vdd_high = -1e9
-let vdd_low = 1e9
-meas tran vref_high max v(vref) from=25u to=30u
-meas tran vref_low min v(vref) from=25u to=30u
-meas tran vdd_high max v(vdd) from=25u to=30u
-meas tran vdd_low min v(vdd) from=25u to=30u
-if vref_high lt -1e8 | vref_low gt 1e8 | vdd_high lt -1e8 | vdd_low gt 1e8
-  echo "ripple: peak-to-peak not measured"
-  quit 1
-end
-let vdd_pp_mv = (vdd_high - vdd_low) * 1e3
-echo "vdd_pp_mv = $&vdd_pp_mv"
-if vdd_pp_mv lt 90
-  echo "ripple: the square did not reach the supply pin"
-  quit 1
-end
-let vref_pp_mv = (vref_high - vref_low) * 1e3
-echo "vref_pp_mv = $&vref_pp_mv"
+* keep the waveforms for ripple_post.py
+wrdata ripple.txt v(vref) v(vdd)
 .endc
 .end

@@ -16,6 +16,12 @@ def main():
         path = os.path.join(folder, f"loop_state{state}_code{code}.txt")
         wave = read_wrdata(path, ["tv_re", "tv_im", "ti_re", "ti_im"])
         loop = middlebrook(wave["tv_re"] + 1j * wave["tv_im"], wave["ti_re"] + 1j * wave["ti_im"])
+
+        # The sweep starts two decades below the dominant pole, so a return ratio that is
+        # not positive there means a positive loop or a break in the wrong place.
+        if loop[0].real <= 0:
+            raise SystemExit(f"stability_post: state {state}, code {code}: loop gain at "
+                             f"{wave['time'][0]:g} Hz is {loop[0]:.3g}, not positive")
         margin, unity = phase_margin(wave["time"], loop)
         print(f"stability_post: state {state}, code {code}, unity gain at {unity / 1e3:.1f} kHz, "
               f"phase margin {margin:.1f} deg, DC loop gain {abs(loop[0]):.3g}", flush=True)

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, why, and what replaced it. Figures are from schematic simulations at the corner named.
+Each entry gives what failed, why, and what replaced it. Every figure is from a schematic simulation at the corner named. Figures given for a testbench come from `signoff sim` of that testbench. Figures called trial runs come from copies of a testbench's deck, changed as the text says, run by ngspice directly without signoff's simulator settings, which moves VREF by a few tenths of a millivolt.
 
 ## Standard-threshold PMOS cannot bias the mirrors at 1.62 V
 
@@ -26,7 +26,7 @@ The DAC's bias first copied the gate line through six pfet_01v8 of W = 1 um, L =
 
 ## Core mirrors too small for the mismatch row
 
-The first core used pfet_01v8_lvt mirrors of W = 12 um, L = 8 um (96 um2) at a gm/Id near 5.7. The mismatch bench gave 4.97 mV sigma after calibration, because the mirrors are outside the swap. Runs at tt with one device's threshold shifted by 1 mV moved VREF by 1.2, 2.9 and 1.9 mV for A, B and OUT, and by only 0.03 and 0.19 mV for the master and Q3's mirror. A, B and OUT are now W = 18 um, L = 20 um (360 um2, gm/Id near 4.5), and the master, Q3's mirror and every other copy of the gate line are short and small to keep the gate line's pole high. The mismatch bench gives 2.94 mV sigma.
+The first core used pfet_01v8_lvt mirrors of W = 12 um, L = 8 um (96 um2) at a gm/Id near 5.7. The mismatch bench gave 4.97 mV sigma after calibration, because the mirrors are outside the swap. Trial runs at tt with one device's threshold shifted by 1 mV moved VREF by 1.2, 2.9 and 1.9 mV for A, B and OUT, and by only 0.03 and 0.19 mV for the master and Q3's mirror. A, B and OUT are now W = 18 um, L = 20 um (360 um2, gm/Id near 4.5), and the master, Q3's mirror and every other copy of the gate line are short and small to keep the gate line's pole high. The mismatch bench gives 2.94 mV sigma.
 
 ## Loop gain read across a positive local loop
 
@@ -38,8 +38,8 @@ After the mirrors grew, PSRR at 10 kHz was 36 dB at ss_cold. The tail source had
 
 - The pair moved into a well on the tail, which removes its body effect and gives the tail source about 60 mV more at ss_cold.
 - The tail source and its bias chain were lengthened (tail L = 6 um, bias copy L = 20 um, NMOS mirror L = 8 um), so the tail current ignores vdd.
-- The pair's well on the tail then left it only 0.24 V of drain-source voltage at ff_hot, and the first stage's gain fell to about 14. A wider NMOS load with half the degeneration restored 0.33 V.
-- CX was made 5 % larger than CC, because the pair's output conductance takes part of the current that the load mirror returns.
+- The pair's well on the tail then left it only 0.24 V of drain-source voltage at ff_hot, and the first stage's gain fell to about 14 in a trial run. A wider NMOS load with half the degeneration restored 0.33 V.
+- CX was made 5 % larger than CC, because the pair's output conductance takes part of the current that the load mirror returns. Trial runs at the three corners with CX from 1.00 to 1.15 times CC found the best rejection near 1.05.
 
 PSRR at 10 kHz is now 56 to 62 dB.
 
@@ -56,7 +56,7 @@ Two fixes failed before the present one:
 - An input switch, opened after calibration, closed at every swap with its floating side at some other voltage, and its charge moved the held sample by 19 mV.
 - A switch on the VREF side alone gave the two inputs unequal source impedance. The kickback then decided every comparison.
 
-The pair now sits in a well on its tail, and an NMOS parks the tail and the well at vss between strobes. The well's own capacitance to the substrate keeps supply edges away, and every decision starts from the same charge. Ripple is now 0.22 to 0.24 mV p-p.
+The pair then moved into a well on its tail. On its own, that left the tail and its well near vdd after each strobe, so the pair stayed on and the held sample moved by 10.7 mV after the first strobe of the mismatch bench. An NMOS now parks the tail and the well at vss between strobes. The well's own capacitance to the substrate keeps supply edges away, and every decision starts from the same charge. Ripple is now 0.22 to 0.24 mV p-p.
 
 ## DC sweeps jumped between nearby solutions
 
