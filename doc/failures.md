@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, why, and what replaced it. Every figure is from a schematic simulation at the corner named. Figures given for a testbench come from `signoff sim` of that testbench. Figures called trial runs come from copies of a testbench's deck, changed as the text says, run by ngspice directly without signoff's simulator settings, which moves VREF by a few tenths of a millivolt.
+Each entry gives what failed, why, and what replaced it. Every figure is from a schematic simulation at the corner named. Figures given for a testbench come from `signoff sim` of that testbench. Figures called trial runs come from copies of a testbench's deck, changed as the text says, run by ngspice directly without signoff's simulator settings, which moves VREF by up to about 1 mV.
 
 ## Standard-threshold PMOS cannot bias the mirrors at 1.62 V
 
