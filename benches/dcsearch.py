@@ -10,20 +10,27 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from spancal.measure import box_tc_ppm, figure_line, read_wrdata, sar_search  # noqa: E402
+from spancal.measure import box_tc_ppm, figure_line, read_wrdata, sar_search, sweep_spread  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
 MID_CODE = 0b10000
+R2B_UNITS = 23
+SEARCH_TEMP = 27
+SWEEP_SPREAD = 20e-6
 INPUT_DEVICE = "@m.xdut.xcore.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
-# The loop multiplies the op-amp input by about 13, so reltol=1e-4 leaves VREF
-# uncertain by about 1 mV and lets DC sweeps jump between nearby solutions.
+# The loop multiplies the op-amp input by about 13, so the default tolerances
+# leave VREF uncertain by about 1 mV and let DC sweeps jump between nearby
+# solutions. The absolute tolerances matter as much as reltol at ff and 1.62 V.
+# The comparator's idle SR latch has a metastable DC solution that stalls
+# Newton, so the nodeset puts it in one of its stable states.
 DUT = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/ref_analog.sp
-.options reltol=1e-6
+.options reltol=1e-6 abstol=1e-14 vntol=1e-8
+.nodeset v(cmp)=0
 
 * supply and control levels
 vsup vdd 0 {{vdd}}
@@ -48,6 +55,8 @@ set num_threads=1
 {shift}{set_code}alter vhalf dc = {vdd}
 dc temp -40 100 5
 wrdata {name}.txt v(vref)
+dc temp 100 -40 -5
+wrdata {name}_down.txt v(vref)
 .endc
 .end
 """
@@ -66,9 +75,11 @@ def set_code(code, vdd):
 
 # Every operating point of the table is printed as one 'point' line, so a
 # point that fails to converge leaves a gap that the parser reports.
-def table_control(vdd, shift_text, tail=""):
+def table_control(vdd, shift_text, tail="", temp=None):
     """Unroll the table: each swap state with the half cell off, then state 0 with it on."""
     lines = [".control", "set num_threads=1", shift_text]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
     for run in range(3):
         lines.append(f"alter vswap dc = {vdd if run == 1 else 0}")
         lines.append(f"alter vhalf dc = {vdd if run == 2 else 0}")
@@ -94,6 +105,11 @@ def run_deck(folder, name, text):
         handle.write(log)
     if result.returncode != 0 or re.search(r"^\s*(error|Error)", log, re.M):
         raise SystemExit(f"dcsearch: {name} failed, see {name}.log")
+
+    # A transient operating point keeps going after a failed DC solution and
+    # has left the MOS models at another temperature than the rest.
+    if "Transient op started" in log or "source stepping failed" in log:
+        raise SystemExit(f"dcsearch: {name} fell back to a transient operating point, see {name}.log")
     return log
 
 
@@ -115,9 +131,9 @@ def parse_table(log):
     return vref, diff
 
 
-def code_table(folder, name, vdd, shift_text=""):
+def code_table(folder, name, vdd, shift_text="", temp=None):
     """Sweep every code in both swap states and with the half cell on."""
-    text = f"DC code table {name}\n" + DUT.format(**paths()) + table_control(vdd, shift_text)
+    text = f"DC code table {name}\n" + DUT.format(**paths()) + table_control(vdd, shift_text, temp=temp)
     return parse_table(run_deck(folder, name, text))
 
 
@@ -181,17 +197,22 @@ def paths(sample="0", strobe="0", extra="", swap="0"):
 
 
 def tempco(folder, vdd, shift_mv):
-    """Search at the header's temperature, then sweep -40 to 100 C with the code held."""
+    """Search at 27 C with the corner's process, supply and passives, then sweep -40 to 100 C with the code held."""
     results = {}
     for label, shift in (("matched", 0.0), ("plus", shift_mv * 1e-3), ("minus", -shift_mv * 1e-3)):
         shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift) if shift else ""
-        vref, diff = code_table(folder, f"table_{label}", vdd, shift_text)
+        vref, diff = code_table(folder, f"table_{label}", vdd, shift_text, temp=SEARCH_TEMP)
         code = search(vref)
         text = (f"DC temperature sweep {label}\n" + DUT.format(**paths()) +
                 SWEEP.format(vdd=vdd, name=f"sweep_{label}", shift=shift_text,
                              set_code=set_code(code, vdd)))
         run_deck(folder, f"sweep_{label}", text)
         wave = read_wrdata(os.path.join(folder, f"sweep_{label}.txt"), ["vref"])
+        down = read_wrdata(os.path.join(folder, f"sweep_{label}_down.txt"), ["vref"])
+        spread = sweep_spread(wave["time"], wave["vref"], down["time"], down["vref"])
+        if spread > SWEEP_SPREAD:
+            raise SystemExit(f"dcsearch: sweep_{label} gives VREF {spread * 1e6:.1f} uV apart "
+                             f"sweeping up and down, more than {SWEEP_SPREAD * 1e6:.0f} uV")
         tc = box_tc_ppm(wave["time"], wave["vref"])
         print(f"dcsearch: {label}, code {code:05b}, VREF at 27 C {vref[2, code]:.5f} V, "
               f"TC {tc:.2f} ppm/C", flush=True)
@@ -244,9 +265,9 @@ def tap_ratio(folder, vdd, raise_ppm):
     code = search(vref)
     step, step_in, gain = trim_figures(vref, diff)
     lines = []
-    for segment in range(1, 5):
+    for segment in range(1, R2B_UNITS + 1):
         for part in ("rhead", "rbody"):
-            device = f"@r.xdut.xcore.xr2bb{segment}.{part}[resistance]"
+            device = f"@r.xdut.xcore.xr2bb_{segment}.{part}[resistance]"
             lines.append(f"let raised = {device} * (1 + {raise_ppm}e-6)")
             lines.append(f"alter {device} = $&raised")
     lines += ["op", "let vb = v(xdut.xcore.vb)", "let tap = v(xdut.xcore.tapb)",

@@ -113,6 +113,21 @@ def box_tc_ppm(temps, values, nominal_temp=27.0):
     return float((v.max() - v.min()) / (vn * (t[-1] - t[0])) * 1e6)
 
 
+def sweep_spread(up_temps, up_values, down_temps, down_values):
+    """Largest |up - down| of one sweep run both ways, on the same set of points."""
+    tu, vu = _vec(up_temps, "up temps"), _vec(up_values, "up values")
+    td, vd = _vec(down_temps, "down temps"), _vec(down_values, "down values")
+    if tu.size != vu.size or td.size != vd.size:
+        raise ValueError("each sweep needs as many values as points")
+    order_up, order_down = np.argsort(tu), np.argsort(td)
+    tu, vu, td, vd = tu[order_up], vu[order_up], td[order_down], vd[order_down]
+    if tu.size != td.size or np.any(np.abs(tu - td) > 1e-9 * np.maximum(1.0, np.abs(tu))):
+        raise ValueError("the two sweeps do not cover the same points")
+    if np.any(np.diff(tu) <= 0):
+        raise ValueError("duplicate sweep points")
+    return float(np.max(np.abs(vu - vd)))
+
+
 def settle_time(time, values, final, tolerance, start=0.0):
     """Earliest t >= start after which |v - final| <= tolerance*|final| to
     the end; the crossing is interpolated linearly at the band edge."""

@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from spancal.measure import (box_tc_ppm, figure_line,  # noqa: E402
                              middlebrook, peak_to_peak, phase_margin,
-                             read_wrdata, sar_search, settle_time)
+                             read_wrdata, sar_search, settle_time,
+                             sweep_spread)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TWO_PI = 2 * math.pi
@@ -149,6 +150,34 @@ class PeakToPeak(unittest.TestCase):
                 peak_to_peak(self.t, self.v, a, b)
         with self.assertRaises(ValueError):
             peak_to_peak([0, 1, 2], [0, math.nan, 1], 0, 2)
+
+
+class SweepSpread(unittest.TestCase):
+    temps = np.arange(-40.0, 101.0, 5.0)
+    up = 0.6 + 1e-3 * ((temps - 27) / 70) ** 2
+
+    def test_down_sweep_read_in_either_order(self):
+        down = self.up.copy()
+        down[3] += 30e-6
+        down[20] -= 70e-6
+        self.assertAlmostEqual(sweep_spread(self.temps, self.up, self.temps[::-1], down[::-1]), 70e-6)
+        self.assertAlmostEqual(sweep_spread(self.temps[::-1], down[::-1], self.temps, self.up), 70e-6)
+        say("sweep spread", sweep_spread(self.temps, self.up, self.temps, down))
+
+    def test_equal_sweeps(self):
+        self.assertEqual(sweep_spread(self.temps, self.up, self.temps, self.up), 0.0)
+
+    def test_bad_input_raises(self):
+        with self.assertRaises(ValueError):
+            sweep_spread(self.temps, self.up, self.temps[:-1], self.up[:-1])
+        with self.assertRaises(ValueError):
+            sweep_spread(self.temps, self.up, self.temps + 1, self.up)
+        with self.assertRaises(ValueError):
+            sweep_spread(self.temps, self.up[:-1], self.temps, self.up)
+        nan = self.up.copy()
+        nan[4] = math.nan
+        with self.assertRaises(ValueError):
+            sweep_spread(self.temps, self.up, self.temps, nan)
 
 
 def two_pole(f, a0, p1, p2):
