@@ -29,6 +29,7 @@ DUT = """\
 vsup vdd 0 {{vdd}}
 vswap swap 0 {swap}
 vsample sample 0 {sample}
+vtrack track 0 {track}
 vstrobe strobe 0 {strobe}
 vhalf half 0 0
 vcode4 code4 0 0
@@ -38,7 +39,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 
 * the IP and its load
-xdut vdd 0 vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
+xdut vdd 0 vref swap sample track strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
 {extra}"""
 
@@ -122,39 +123,68 @@ def code_table(folder, name, vdd, shift_text=""):
 
 
 def comparator_control(vdd, code):
-    """Return the transient that finds the hold step and the comparator's threshold."""
+    """Return the transient that finds the hold steps and the comparator's threshold."""
     lines = [".control", "set num_threads=1", set_code(code, vdd), "op", "let vr = v(vref)",
              'echo "check $&vr"',
-             "save v(vref) v(xdut.held) v(cmp)",
+             "save v(vref) v(xdut.held) v(xdut.tracked) v(cmp)",
              "tran 5n 102u 0 20n",
-             "wrdata comparator.txt v(vref) v(xdut.held) v(cmp)",
+             "wrdata comparator.txt v(vref) v(xdut.held) v(xdut.tracked) v(cmp)",
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# Bench sources for the comparator run, as in calibration: track in state 0
-# until 4 us, swap at 4.5 us, then strobe every 2 us while a current ramp
-# moves VREF through the held level. The same sources, at zero, stand in the
-# table run, so that both runs parse the same devices and draw the same mismatch.
-SAMPLE = "pwl(0 0 0.1u 0 0.101u {vdd} 4u {vdd} 4.001u 0)"
+# Bench sources for the comparator run, as in calibration: both capacitors
+# track in state 0 until sample opens at 4 us, swap at 4.5 us, then the track
+# switch opens 0.5 us before each of 48 strobes, 2 us apart, and closes as the
+# strobe ends, while a current ramp moves VREF through the held level. The
+# same sources, at their starting levels, stand in the table run, so that both
+# runs parse the same devices and draw the same mismatch.
+STROBES = 48
+FIRST_STROBE = 7e-6
+STROBE_PERIOD = 2e-6
+ISOLATE = 0.5e-6
+SAMPLE_OPENS = 4e-6
+SAMPLE = "pwl(0 {vdd} 4u {vdd} 4.001u 0)"
 SWAP = "pwl(0 0 4.5u 0 4.501u {vdd})"
 STROBE = "pulse(0 {vdd} 7u 1n 1n 0.5u 2u 48)"
 INJECT = "iinj 0 vref pwl(0 0 5.5u 0 5.501u -100n 101.5u 100n)\n"
 
 
+def track_source(vdd):
+    """Return the track switch's PWL, closed from the start and open for one clock before each strobe."""
+    points = [(0.0, vdd)]
+    for index in range(STROBES):
+        opening = FIRST_STROBE + STROBE_PERIOD * index - ISOLATE
+        closing = opening + 2 * ISOLATE + 1e-9
+        points += [(opening, vdd), (opening + 1e-9, 0.0), (closing, 0.0), (closing + 1e-9, vdd)]
+    pairs = [f"{time:.9g} {level:.6g}" for time, level in points]
+    lines = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
 def comparator_figures(folder, vdd):
-    """Return the hold step and the comparator threshold (VREF - held at the flip) in V."""
-    wave = read_wrdata(os.path.join(folder, "comparator.txt"), ["vref", "held", "cmp"])
+    """Return the hold step, the track step and the comparator threshold, all in V.
+
+    The hold step is held - VREF as sample opens, the track step tracked - VREF
+    as track opens, and the threshold tracked - held at the flip, so that a bit
+    is kept when VREF in state 1 minus VREF in state 0 exceeds
+    hold step - track step + threshold.
+    """
+    wave = read_wrdata(os.path.join(folder, "comparator.txt"), ["vref", "held", "tracked", "cmp"])
     time = wave["time"]
-    step = float(np.interp(4.4e-6, time, wave["held"]) - np.interp(3.9e-6, time, wave["vref"]))
-    strobes = 7e-6 + 2e-6 * np.arange(48)
-    before = np.interp(strobes - 10e-9, time, wave["vref"] - wave["held"])
+    hold_step = float(np.interp(SAMPLE_OPENS + 0.4e-6, time, wave["held"])
+                      - np.interp(SAMPLE_OPENS - 10e-9, time, wave["vref"]))
+    strobes = FIRST_STROBE + STROBE_PERIOD * np.arange(STROBES)
+    before = np.interp(strobes - 10e-9, time, wave["tracked"] - wave["held"])
+    track_steps = (np.interp(strobes - 10e-9, time, wave["tracked"])
+                   - np.interp(strobes - ISOLATE - 10e-9, time, wave["vref"]))
     decisions = np.interp(strobes + 0.45e-6, time, wave["cmp"]) > vdd / 2
     flips = np.flatnonzero(decisions[1:] != decisions[:-1])
     if decisions[0] or not decisions[-1] or flips.size != 1:
         raise SystemExit(f"dcsearch: comparator decisions {decisions.astype(int)} have no single flip")
     flip = flips[0]
-    return step, float(0.5 * (before[flip] + before[flip + 1]))
+    track_step = float(0.5 * (track_steps[flip] + track_steps[flip + 1]))
+    return hold_step, track_step, float(0.5 * (before[flip] + before[flip + 1]))
 
 
 def search(vref, threshold=0.0):
@@ -171,13 +201,13 @@ def trim_figures(vref, diff):
     return step, step_in, step / step_in
 
 
-def paths(sample="0", strobe="0", extra="", swap="0"):
+def paths(sample="0", strobe="0", extra="", swap="0", track="0"):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("dcsearch: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     return {"header": header, "netlist": netlist, "root": ROOT,
-            "sample": sample, "strobe": strobe, "extra": extra, "swap": swap}
+            "sample": sample, "strobe": strobe, "extra": extra, "swap": swap, "track": track}
 
 
 def tempco(folder, vdd, shift_mv):
@@ -211,29 +241,30 @@ def tempco(folder, vdd, shift_mv):
 
 
 def mismatch(folder, vdd):
-    """Search one mismatch sample, with its own hold step and comparator threshold."""
-    text = ("DC code table\n" +
-            DUT.format(**paths(SAMPLE.format(vdd=vdd), STROBE.format(vdd=vdd), INJECT)) +
-            table_control(vdd, ""))
+    """Search one mismatch sample, with its own hold steps and comparator threshold."""
+    sources = {"sample": SAMPLE.format(vdd=vdd), "strobe": STROBE.format(vdd=vdd), "extra": INJECT,
+               "track": track_source(vdd)}
+    text = "DC code table\n" + DUT.format(**paths(**sources)) + table_control(vdd, "")
     vref, diff = parse_table(run_deck(folder, "mismatch_table", text))
 
     # weigh near balance, where the search makes its last decisions
     balance = search(vref)
-    text = ("Comparator threshold on the real nodes\n" +
-            DUT.format(**paths(SAMPLE.format(vdd=vdd), STROBE.format(vdd=vdd), INJECT,
-                               SWAP.format(vdd=vdd))) +
+    text = ("Comparator threshold on the two capacitors\n" +
+            DUT.format(**paths(**sources, swap=SWAP.format(vdd=vdd))) +
             comparator_control(vdd, balance))
     log = run_deck(folder, "mismatch_comparator", text)
     match = re.search(r"^check (\S+)$", log, re.M)
     if not match or abs(float(match.group(1)) - vref[0, balance]) > 1e-6:
         raise SystemExit("dcsearch: the comparator run does not reproduce the table's operating point")
-    step, threshold = comparator_figures(folder, vdd)
-    code = search(vref, step + threshold)
-    print(f"dcsearch: hold step {step * 1e3:.3f} mV, comparator threshold {threshold * 1e3:.3f} mV, "
-          f"code {code:05b}", flush=True)
+    hold_step, track_step, threshold = comparator_figures(folder, vdd)
+    code = search(vref, hold_step - track_step + threshold)
+    print(f"dcsearch: hold step {hold_step * 1e3:.3f} mV, track step {track_step * 1e3:.3f} mV, "
+          f"comparator threshold {threshold * 1e3:.3f} mV, code {code:05b}", flush=True)
     print(figure_line("code", code))
-    print(figure_line("hold_step_mv", step * 1e3))
+    print(figure_line("hold_step_mv", hold_step * 1e3))
+    print(figure_line("track_step_mv", track_step * 1e3))
     print(figure_line("comparator_offset_mv", threshold * 1e3))
+    print(figure_line("threshold_at_vref_mv", (hold_step - track_step + threshold) * 1e3))
     print(figure_line("vref_cal_mv", vref[2, code] * 1e3))
     print(figure_line("vref_uncal_mv", vref[0, MID_CODE] * 1e3))
 

@@ -9,6 +9,7 @@ rsup supply vdd 10
 * settled control levels, mid code 10000, close to the matched search result
 vswap swap 0 0
 vsample sample 0 0
+vtrack track 0 0
 vstrobe strobe 0 0
 vhalf half 0 0
 vcode4 code4 0 {vdd}
@@ -18,7 +19,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 
 * the IP and its load
-xdut vdd 0 vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
+xdut vdd 0 vref swap sample track strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
 
 .control

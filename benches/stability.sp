@@ -18,6 +18,7 @@ ecode2 code2 0 code2_level 0 {vdd}
 ecode1 code1 0 code1_level 0 {vdd}
 ecode0 code0 0 code0_level 0 {vdd}
 vsample sample 0 0
+vtrack track 0 0
 vstrobe strobe 0 0
 vhalf half 0 0
 
@@ -25,8 +26,8 @@ vhalf half 0 0
 xcore vdd 0 gate drive s1 s2 swap vref ref_core
 xtrim vdd 0 gate code4 code3 code2 code1 code0 half s1 s2 ref_trimdac
 xstart vdd 0 gate ready ref_startup
-xhold vdd 0 vref sample held ref_hold
-xcmp vdd 0 vref held strobe cmp ref_comparator
+xhold vdd 0 vref sample track held tracked ref_hold
+xcmp vdd 0 tracked held strobe cmp ref_comparator
 xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
 
 * double injection at the break, v(gate) = v(drive) + vinj

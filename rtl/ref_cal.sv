@@ -13,6 +13,7 @@ module ref_cal #(
     input  logic       cmp,
     output logic       swap,
     output logic       sample,
+    output logic       track,
     output logic       strobe,
     output logic [4:0] code,
     output logic       half,
@@ -24,12 +25,13 @@ module ref_cal #(
                            : ((TRACK_CYCLES > SETTLE_CYCLES) ? TRACK_CYCLES : SETTLE_CYCLES);
     localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 
-    localparam logic [2:0] WAIT   = 3'd0;
-    localparam logic [2:0] TRACK  = 3'd1;
-    localparam logic [2:0] OPEN   = 3'd2;
-    localparam logic [2:0] SETTLE = 3'd3;
-    localparam logic [2:0] STROBE = 3'd4;
-    localparam logic [2:0] DONE   = 3'd5;
+    localparam logic [2:0] WAIT    = 3'd0;
+    localparam logic [2:0] TRACK   = 3'd1;
+    localparam logic [2:0] OPEN    = 3'd2;
+    localparam logic [2:0] SETTLE  = 3'd3;
+    localparam logic [2:0] ISOLATE = 3'd4;
+    localparam logic [2:0] STROBE  = 3'd5;
+    localparam logic [2:0] DONE    = 3'd6;
 
     logic [2:0]             state;
     logic [COUNT_WIDTH-1:0] count;
@@ -58,6 +60,7 @@ module ref_cal #(
             code   <= RESET_CODE;
             swap   <= 1'b0;
             sample <= 1'b1;
+            track  <= 1'b1;
             strobe <= 1'b0;
             half   <= 1'b0;
             done   <= 1'b0;
@@ -69,6 +72,7 @@ module ref_cal #(
             code   <= RESET_CODE;
             swap   <= 1'b0;
             sample <= 1'b1;
+            track  <= 1'b1;
             strobe <= 1'b0;
         end else begin
             case (state)
@@ -99,12 +103,19 @@ module ref_cal #(
 
                 SETTLE: begin
                     if (count == COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
-                        state  <= STROBE;
-                        count  <= '0;
-                        strobe <= 1'b1;
+                        state <= ISOLATE;
+                        count <= '0;
+                        track <= 1'b0;
                     end else begin
                         count <= count + 1'b1;
                     end
+                end
+
+                // The comparator kicks its inputs at the strobe, so the
+                // tracked capacitor must be off VREF before strobe rises.
+                ISOLATE: begin
+                    state  <= STROBE;
+                    strobe <= 1'b1;
                 end
 
                 STROBE: begin
@@ -120,6 +131,7 @@ module ref_cal #(
                     end else begin
                         state  <= TRACK;
                         sample <= 1'b1;
+                        track  <= 1'b1;
                         code   <= (cmp ? code : (code & ~trial)) | (trial >> 1);
                     end
                 end

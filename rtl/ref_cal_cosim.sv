@@ -3,15 +3,16 @@
 
 // ngspice's Icarus shim maps the first bit of an XSPICE port list to the
 // most significant bit of a vector, so a deck lists din as [cmp ready rst_n clk]
-// and dout as [done half code4 code3 code2 code1 code0 strobe sample swap].
+// and dout as [done half code4 code3 code2 code1 code0 strobe track sample swap].
 module ref_cal_cosim (
-    input  logic [3:0] din,
-    output logic [9:0] dout
+    input  logic [3:0]  din,
+    output logic [10:0] dout
 );
 
     logic [4:0] code;
     logic       swap;
     logic       sample;
+    logic       track;
     logic       strobe;
     logic       half;
     logic       done;
@@ -23,12 +24,13 @@ module ref_cal_cosim (
         .cmp   (din[3]),
         .swap  (swap),
         .sample(sample),
+        .track (track),
         .strobe(strobe),
         .code  (code),
         .half  (half),
         .done  (done)
     );
 
-    assign dout = {done, half, code, strobe, sample, swap};
+    assign dout = {done, half, code, strobe, track, sample, swap};
 
 endmodule

@@ -8,7 +8,7 @@ module tb_ref_cal;
     localparam int         WAIT_CYCLES   = 48;
     localparam int         TRACK_CYCLES  = 10;
     localparam int         SETTLE_CYCLES = 10;
-    localparam int         SEARCH_CYCLES = 5 * (TRACK_CYCLES + 1 + SETTLE_CYCLES + 1);
+    localparam int         SEARCH_CYCLES = 5 * (TRACK_CYCLES + 1 + SETTLE_CYCLES + 1 + 1);
     localparam int         DONE_TIMEOUT  = 4000;
     localparam int         RANDOM_CASES  = 8;
 
@@ -29,6 +29,7 @@ module tb_ref_cal;
     logic       cmp;
     logic       swap;
     logic       sample;
+    logic       track;
     logic       strobe;
     logic [4:0] code;
     logic       half;
@@ -38,6 +39,7 @@ module tb_ref_cal;
     real comparator_offset;
     real vref;
     real held;
+    real tracked;
 
     int failures = 0;
     int cycle = 0;
@@ -56,6 +58,7 @@ module tb_ref_cal;
         .cmp   (cmp),
         .swap  (swap),
         .sample(sample),
+        .track (track),
         .strobe(strobe),
         .code  (code),
         .half  (half),
@@ -96,10 +99,15 @@ module tb_ref_cal;
             vref = VNOMINAL + GAIN * STEP * (offset + trim(code, half));
     end
 
-    // hold capacitor tracks while the sample switch is closed
+    // hold capacitors follow VREF while their switches are closed
     always @* begin
         if (sample === 1'b1)
             held = vref;
+    end
+
+    always @* begin
+        if (track === 1'b1)
+            tracked = vref;
     end
 
     // StrongARM with its SR latch
@@ -107,7 +115,7 @@ module tb_ref_cal;
 
     always @(posedge strobe) begin
         cmp = 1'bx;
-        #(DECISION_NS) cmp = (vref - held + comparator_offset > 0.0);
+        #(DECISION_NS) cmp = (tracked - held + comparator_offset > 0.0);
     end
 
     always @(negedge strobe) begin
@@ -115,8 +123,8 @@ module tb_ref_cal;
     end
 
     // reset test: every output known from one clock after rst_n first asserts
-    wire  [9:0] outputs = {done, half, code, strobe, sample, swap};
-    logic [9:0] unknown_mask = '0;
+    wire  [10:0] outputs = {done, half, code, strobe, track, sample, swap};
+    logic [10:0] unknown_mask = '0;
     bit         armed = 1'b0;
     realtime    armed_time;
 
@@ -129,7 +137,7 @@ module tb_ref_cal;
 
     always @(outputs or posedge clk or negedge clk) begin
         if (armed && $realtime >= armed_time + PERIOD) begin
-            for (int bit_index = 0; bit_index < 10; bit_index++) begin
+            for (int bit_index = 0; bit_index < 11; bit_index++) begin
                 if ($isunknown(outputs[bit_index]) && !unknown_mask[bit_index]) begin
                     unknown_mask[bit_index] = 1'b1;
                     $display("  unknown output bit %0d at %0t ns", bit_index, $time);
@@ -141,12 +149,14 @@ module tb_ref_cal;
     // sequence rules, checked just after every rising edge
     logic       previous_swap;
     logic       previous_sample;
+    logic       previous_track;
     logic       previous_strobe;
     logic       previous_done;
     logic [4:0] previous_code;
     int         track_run;
     int         open_run;
     int         settle_run;
+    int         isolate_run;
     bit         reset_seen;
     bit         rules_on = 1'b0;
 
@@ -155,22 +165,31 @@ module tb_ref_cal;
     always @(posedge clk) begin
         #1;
         if (rules_on && !$isunknown(outputs) && !$isunknown(previous_code)) begin
-            if (rst_n === 1'b0 && (code !== RESET_CODE || sample !== 1'b1 || swap || strobe || half || done))
+            if (rst_n === 1'b0 && (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1
+                                   || swap || strobe || half || done))
                 fail("outputs differ from their reset values while rst_n is low");
             if (strobe && !(swap && !sample))
                 fail("strobe outside state 1 or with the sample switch closed");
+            if (strobe && track)
+                fail("track switch closed while strobe is high");
             if (swap && sample)
                 fail("sample switch closed in state 1");
+            if (!swap && !done && !track)
+                fail("track switch open in state 0 before done");
             if (swap && !previous_swap && (previous_sample || open_run != 1))
                 fail($sformatf("swap rose %0d clocks after sample opened", open_run));
-            if (done && (strobe || swap || sample))
-                fail("strobe, swap or sample active after done");
+            if (done && (strobe || swap || sample || track))
+                fail("strobe, swap, sample or track active after done");
             if (half !== done)
                 fail("half differs from done");
             if (strobe && previous_strobe)
                 fail("strobe longer than one clock");
-            if (strobe && !previous_strobe && settle_run != SETTLE_CYCLES)
-                fail($sformatf("strobe after %0d clocks in state 1", settle_run));
+            if (swap && previous_track && !track && settle_run != SETTLE_CYCLES)
+                fail($sformatf("track opened after %0d clocks in state 1", settle_run));
+            if (swap && !track && !strobe && isolate_run != 0)
+                fail("track open in state 1 for more than one clock before the strobe");
+            if (strobe && !previous_strobe && (previous_track || isolate_run != 1))
+                fail($sformatf("strobe rose %0d clocks after track opened", isolate_run));
             if (previous_sample && !sample && !done && !reset_seen && track_run != TRACK_CYCLES)
                 fail($sformatf("sample opened after %0d clocks of tracking", track_run));
             if (previous_done && !done && !reset_seen)
@@ -188,10 +207,12 @@ module tb_ref_cal;
 
         track_run  = (sample && code == previous_code && !reset_seen) ? track_run + 1 : 1;
         open_run   = (!sample && !swap && !done) ? open_run + 1 : 0;
-        settle_run = (swap && !strobe) ? settle_run + 1 : 0;
+        settle_run  = (swap && track) ? settle_run + 1 : 0;
+        isolate_run = (swap && !track && !strobe) ? isolate_run + 1 : 0;
 
         previous_swap   = swap;
         previous_sample = sample;
+        previous_track  = track;
         previous_strobe = strobe;
         previous_done   = done;
         previous_code   = code;
@@ -327,7 +348,7 @@ module tb_ref_cal;
         repeat (4) @(posedge clk);
         #90 rst_n = 1'b0;
         #10;
-        if (code !== RESET_CODE || sample !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
+        if (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
             || half !== 1'b0 || done !== 1'b0)
             fail("reset_pulse: outputs not at reset values while rst_n is low");
         #120 rst_n = 1'b1;
@@ -360,7 +381,8 @@ module tb_ref_cal;
         #170 ready = 1'b0;
         repeat (4) @(posedge clk);
         #5;
-        if (code !== RESET_CODE || sample !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0 || done !== 1'b0)
+        if (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
+            || done !== 1'b0)
             fail("ready_drop: not back in the wait four clocks after ready fell");
         strobes_before = strobe_count;
         raise_ready(12);
@@ -371,6 +393,37 @@ module tb_ref_cal;
             fail("ready_drop: done never rose");
         check_result("ready_drop", -11.3);
 
+        $display("tb_ref_cal: ready drops with the track switch open");
+        offset       = 7.9;
+        ready        = 1'b0;
+        strobe_count = 0;
+        assert_reset(4);
+        raise_ready(5);
+        for (int count = 0; count < DONE_TIMEOUT && strobe_count < 2; count++)
+            @(posedge clk);
+        @(posedge swap);
+        strobes_before = strobe_count;
+
+        // the synchroniser passes the drop on just as the strobe would rise
+        repeat (SETTLE_CYCLES - 2) @(posedge clk);
+        #170 ready = 1'b0;
+        repeat (2) @(posedge clk);
+        #5;
+        if (track !== 1'b0 || swap !== 1'b1)
+            fail("ready_drop_isolate: track not open in state 1 when the restart takes effect");
+        @(posedge clk);
+        #5;
+        if (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
+            || done !== 1'b0)
+            fail("ready_drop_isolate: switches not back to tracking at the restart");
+        raise_ready(12);
+        if (strobe_count != strobes_before)
+            fail("ready_drop_isolate: strobe after ready fell");
+        wait_for_done(finished);
+        if (!finished)
+            fail("ready_drop_isolate: done never rose");
+        check_result("ready_drop_isolate", 7.9);
+
         $display("tb_ref_cal: ready drops after done");
         begin
             logic [4:0] final_code;
@@ -378,7 +431,8 @@ module tb_ref_cal;
             #170 ready = 1'b0;
             repeat (20) @(posedge clk);
             #5;
-            if (done !== 1'b1 || half !== 1'b1 || code !== final_code || sample !== 1'b0 || swap !== 1'b0)
+            if (done !== 1'b1 || half !== 1'b1 || code !== final_code || sample !== 1'b0 || track !== 1'b0
+                || swap !== 1'b0)
                 fail("ready_drop_after_done: outputs moved after done");
             else
                 $display("case %-16s code %b held with ready low", "ready_after_done", code);

@@ -24,7 +24,8 @@ def table(balance, step=STEP):
     return vref
 
 
-def write_comparator(folder, flip, vdd=1.8, held=0.6, first=-10e-3, last=10e-3, hold_step=0.0):
+def write_comparator(folder, flip, vdd=1.8, held=0.6, first=-10e-3, last=10e-3, hold_step=0.0,
+                     track_step=0.0):
     """Write a comparator run whose decisions turn high at strobe index flip."""
     time = np.arange(0, 102e-6, 10e-9)
     ramp = np.where(time < 5.5e-6, 0.0, np.interp(time, [5.5e-6, 101.5e-6], [first, last]))
@@ -32,11 +33,17 @@ def write_comparator(folder, flip, vdd=1.8, held=0.6, first=-10e-3, last=10e-3, 
     held_wave = np.full_like(time, held + hold_step)
     held_wave[time < 4e-6] = vref[time < 4e-6]
     strobes = 7e-6 + 2e-6 * np.arange(48)
+
+    # the tracked capacitor keeps VREF from the opening, 0.5 us before each strobe
+    tracked = vref.copy()
+    for strobe in strobes:
+        isolated = (time >= strobe - 0.5e-6) & (time < strobe + 0.5e-6)
+        tracked[isolated] = np.interp(strobe - 0.5e-6, time, vref) + track_step
     cmp = np.zeros_like(time)
     if flip is not None:
         cmp[time >= strobes[flip] + 5e-9] = vdd
     with open(os.path.join(folder, "comparator.txt"), "w") as handle:
-        for row in zip(time, vref, time, held_wave, time, cmp):
+        for row in zip(time, vref, time, held_wave, time, tracked, time, cmp):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     return strobes
 
@@ -78,31 +85,48 @@ class TrimFigures(unittest.TestCase):
             dcsearch.trim_figures(vref, diff)
 
 
+# The track step reads VREF 10 ns before the switch opens, on a ramp of
+# 0.21 mV/us, so it is checked to 5 uV rather than exactly.
 class ComparatorFigures(unittest.TestCase):
     def test_known_threshold(self):
         with tempfile.TemporaryDirectory() as folder:
             strobes = write_comparator(folder, flip=30)
-            step, threshold = dcsearch.comparator_figures(folder, 1.8)
-            ramp = np.interp(strobes - 10e-9, [5.5e-6, 101.5e-6], [-10e-3, 10e-3])
+            hold_step, track_step, threshold = dcsearch.comparator_figures(folder, 1.8)
+            ramp = np.interp(strobes - 0.5e-6, [5.5e-6, 101.5e-6], [-10e-3, 10e-3])
             expected = 0.5 * (ramp[29] + ramp[30])
             print(f"  threshold {threshold * 1e3:.3f} mV", file=sys.stderr)
             self.assertAlmostEqual(threshold, expected, places=6)
             self.assertGreater(threshold, 0)
-            self.assertAlmostEqual(step, 0.0, places=9)
+            self.assertAlmostEqual(hold_step, 0.0, places=9)
+            self.assertAlmostEqual(track_step, 0.0, delta=5e-6)
 
     def test_hold_step_sign(self):
         with tempfile.TemporaryDirectory() as folder:
             write_comparator(folder, flip=30, hold_step=0.5e-3)
-            step, _ = dcsearch.comparator_figures(folder, 1.8)
-            self.assertAlmostEqual(step, 0.5e-3, places=9)
+            hold_step, track_step, _ = dcsearch.comparator_figures(folder, 1.8)
+            self.assertAlmostEqual(hold_step, 0.5e-3, places=9)
+            self.assertAlmostEqual(track_step, 0.0, delta=5e-6)
             write_comparator(folder, flip=30, hold_step=-0.2e-3)
-            step, _ = dcsearch.comparator_figures(folder, 1.8)
-            self.assertAlmostEqual(step, -0.2e-3, places=9)
+            hold_step, _, _ = dcsearch.comparator_figures(folder, 1.8)
+            self.assertAlmostEqual(hold_step, -0.2e-3, places=9)
+
+    def test_track_step_sign(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=30, track_step=0.3e-3)
+            hold_step, track_step, threshold = dcsearch.comparator_figures(folder, 1.8)
+            self.assertAlmostEqual(track_step, 0.3e-3, delta=5e-6)
+            self.assertAlmostEqual(hold_step, 0.0, places=9)
+            write_comparator(folder, flip=30, track_step=-0.7e-3)
+            _, track_step, shifted = dcsearch.comparator_figures(folder, 1.8)
+            self.assertAlmostEqual(track_step, -0.7e-3, delta=5e-6)
+
+            # the threshold is read on the capacitors, so it carries the track step
+            self.assertAlmostEqual(threshold - shifted, 1.0e-3, places=9)
 
     def test_early_flip_gives_negative_threshold(self):
         with tempfile.TemporaryDirectory() as folder:
             write_comparator(folder, flip=10)
-            _, threshold = dcsearch.comparator_figures(folder, 1.8)
+            _, _, threshold = dcsearch.comparator_figures(folder, 1.8)
             self.assertLess(threshold, 0)
 
     def test_no_flip_fails(self):
@@ -111,10 +135,45 @@ class ComparatorFigures(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 dcsearch.comparator_figures(folder, 1.8)
 
+    def test_two_flips_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            strobes = write_comparator(folder, flip=20)
+            path = os.path.join(folder, "comparator.txt")
+            rows = np.loadtxt(path)
+            low = (rows[:, 0] >= strobes[30]) & (rows[:, 0] < strobes[31])
+            rows[low, 7] = 0.0
+            np.savetxt(path, rows, fmt="%.9e")
+            with self.assertRaises(SystemExit):
+                dcsearch.comparator_figures(folder, 1.8)
+
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(ValueError):
                 dcsearch.comparator_figures(folder, 1.8)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=30)
+            path = os.path.join(folder, "comparator.txt")
+            rows = np.loadtxt(path)
+            np.savetxt(path, rows[:, :6], fmt="%.9e")
+            with self.assertRaises(ValueError):
+                dcsearch.comparator_figures(folder, 1.8)
+
+
+class TrackSource(unittest.TestCase):
+    def test_opens_one_clock_before_each_strobe(self):
+        text = dcsearch.track_source(1.8).replace("\n+", "")
+        values = [float(word) for word in text[text.index("(") + 1:text.rindex(")")].split()]
+        time, level = np.array(values[0::2]), np.array(values[1::2])
+        self.assertTrue(np.all(np.diff(time) > 0))
+        self.assertEqual(level[0], 1.8)
+        strobes = 7e-6 + 2e-6 * np.arange(48)
+        self.assertTrue(np.all(np.interp(strobes - 10e-9, time, level) == 0.0))
+        self.assertTrue(np.all(np.interp(strobes - 0.51e-6, time, level) == 1.8))
+        self.assertTrue(np.all(np.interp(strobes + 0.49e-6, time, level) == 0.0))
+        self.assertTrue(np.all(np.interp(strobes + 0.51e-6, time, level) == 1.8))
+        self.assertEqual(np.interp(4e-6, time, level), 1.8)
 
 
 class ParseTable(unittest.TestCase):

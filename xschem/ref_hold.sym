@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 100 {}
+B 4 -80 -20 80 140 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 105 0 0 0.2 0.2 {}
+T {@name} -70 145 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.15 0.15 {}
@@ -23,5 +23,11 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=sample dir=inout}
 T {sample} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=held dir=inout}
-T {held} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=track dir=inout}
+T {track} -75 74 0 0 0.15 0.15 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=held dir=inout}
+T {held} -75 94 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=tracked dir=inout}
+T {tracked} -75 114 0 0 0.15 0.15 {}
