@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard design/*.net)))
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic sim test unit signoff clean FORCE
+.PHONY: all netlists logic sim test unit signoff mismatch-long clean FORCE
 
 all: netlists logic
 
@@ -61,6 +61,14 @@ signoff: all build/.requirements
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# 200 mismatch samples at typical, outside CI
+MISMATCH_SAMPLES ?= 200
+JOBS ?= 3
+
+mismatch-long: all build/.requirements
+	signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch_long | tee build/mismatch_long.log
+	$(PYTHON) tools/mismatch_summary.py build/mismatch_long/spec/mismatch --samples $(MISMATCH_SAMPLES) | tee build/mismatch_long.md
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
-from spancal.measure import figure_line, read_wrdata, settle_time  # noqa: E402
+from spancal.measure import drop_repeated_times, figure_line, read_wrdata, settle_time  # noqa: E402
 
 BITS = ["code4", "code3", "code2", "code1", "code0"]
 
@@ -14,7 +14,7 @@ BITS = ["code4", "code3", "code2", "code1", "code0"]
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     names = ["vref", "done"] + BITS + ["half"]
-    wave = read_wrdata(os.path.join(folder, "calibrate.txt"), names)
+    wave = drop_repeated_times(read_wrdata(os.path.join(folder, "calibrate.txt"), names))
     time = wave["time"]
     high = 0.5 * wave["done"].max()
 

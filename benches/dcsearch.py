@@ -24,12 +24,16 @@ INPUT_DEVICE = "@m.xdut.xcore.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 # leave VREF uncertain by about 1 mV and let DC sweeps jump between nearby
 # solutions. The absolute tolerances matter as much as reltol at ff and 1.62 V.
 # The comparator's idle SR latch has a metastable DC solution that stalls
-# Newton, so the nodeset puts it in one of its stable states.
+# Newton, so the nodeset puts it in one of its stable states. A sweep's first
+# point starts from zero, and with both hold switches open the two capacitor
+# nodes float, so Newton and gmin and source stepping failed at some corners
+# and temperatures. A 1 TOhm shunt on every node defines them and moves VREF
+# by under 4 uV.
 DUT = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/ref_analog.sp
-.options reltol=1e-6 abstol=1e-14 vntol=1e-8
+.options reltol=1e-6 abstol=1e-14 vntol=1e-8 itl1=2000 rshunt=1e12
 .nodeset v(cmp)=0
 
 * supply and control levels

@@ -6,15 +6,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
-from spancal.measure import figure_line, read_wrdata, settle_time  # noqa: E402
+from spancal.measure import drop_repeated_times, figure_line, read_wrdata, settle_time  # noqa: E402
 
 CASES = ["reset_fast", "reset_slow", "adverse0_fast", "adverse0_slow", "adverse1_fast", "adverse1_slow"]
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vref = read_wrdata(os.path.join(folder, "startup_vref.txt"), CASES)
-    kick = read_wrdata(os.path.join(folder, "startup_kick.txt"), CASES)
+    vref = drop_repeated_times(read_wrdata(os.path.join(folder, "startup_vref.txt"), CASES))
+    kick = drop_repeated_times(read_wrdata(os.path.join(folder, "startup_kick.txt"), CASES))
     time = vref["time"]
     last = time >= time[-1] - 20e-6
     figures = {}

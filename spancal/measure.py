@@ -90,6 +90,21 @@ def read_wrdata(path, names):
     return out
 
 
+def drop_repeated_times(wave):
+    """Keep the last sample of every run of equal times in a read_wrdata result.
+
+    ngspice writes a time point more than once where event-driven (d_cosim)
+    nodes change, with the analog values of the last pass the settled ones.
+    A time that goes backwards is still an error.
+    """
+    time = _vec(wave["time"], "time")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise ValueError("time goes backwards")
+    keep = np.append(step > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in wave.items()}
+
+
 def box_tc_ppm(temps, values, nominal_temp=27.0):
     """Box temperature coefficient in ppm/degC:
     (max - min) / (V(nominal_temp) * (Tmax - Tmin)) * 1e6,

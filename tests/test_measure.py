@@ -8,7 +8,7 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from spancal.measure import (box_tc_ppm, figure_line,  # noqa: E402
+from spancal.measure import (box_tc_ppm, drop_repeated_times, figure_line,  # noqa: E402
                              middlebrook, peak_to_peak, phase_margin,
                              read_wrdata, sar_search, settle_time,
                              sweep_spread)
@@ -178,6 +178,25 @@ class SweepSpread(unittest.TestCase):
         nan[4] = math.nan
         with self.assertRaises(ValueError):
             sweep_spread(self.temps, self.up, self.temps, nan)
+
+
+class RepeatedTimes(unittest.TestCase):
+    def test_last_of_each_repeat_is_kept(self):
+        wave = {"time": np.array([0.0, 1.0, 1.0, 1.0, 2.0]), "vref": np.array([0.1, 0.2, 0.3, 0.4, 0.5])}
+        kept = drop_repeated_times(wave)
+        self.assertEqual(list(kept["time"]), [0.0, 1.0, 2.0])
+        self.assertEqual(list(kept["vref"]), [0.1, 0.4, 0.5])
+        say("repeated times", len(wave["time"]) - len(kept["time"]))
+
+    def test_plain_wave_unchanged(self):
+        wave = {"time": np.array([0.0, 1.0, 2.0]), "vref": np.array([0.3, 0.1, 0.2])}
+        self.assertEqual(list(drop_repeated_times(wave)["vref"]), [0.3, 0.1, 0.2])
+
+    def test_backwards_or_bad_time_raises(self):
+        with self.assertRaises(ValueError):
+            drop_repeated_times({"time": np.array([0.0, 2.0, 1.0]), "vref": np.zeros(3)})
+        with self.assertRaises(ValueError):
+            drop_repeated_times({"time": np.array([0.0, math.nan, 1.0]), "vref": np.zeros(3)})
 
 
 def two_pole(f, a0, p1, p2):

@@ -1,6 +1,6 @@
 # spancal reference
 
-spancal reference is a 0.6 V curvature-compensated bandgap reference for the reference input of a pipeline ADC on SKY130. A PMOS mirror forces one current into two bipolar branches, and a two-stage op-amp holds their tapped nodes equal. A third PNP (Q3) at the temperature-flat branch current, with R4 from both core nodes into it, cancels the VT ln T bow. A copy of the branch current through R3 gives VREF. At every power-up a SystemVerilog SAR removes the op-amp's offset: it swaps the input pair and its mirror load together, samples VREF in one state, weighs it against VREF in the other with a StrongARM comparator, and sets a 5-bit current trim in the op-amp's source resistors.
+spancal reference is a 0.6 V curvature-compensated bandgap reference for the reference input of a pipeline ADC on SKY130. A PMOS mirror forces one current into two bipolar branches, and a two-stage op-amp holds their tapped nodes equal. A third PNP (Q3) at the temperature-flat branch current, with R4 from both core nodes into it, cancels the VT ln T bow. A copy of the branch current through R3 gives VREF. At every power-up a SystemVerilog SAR removes the op-amp's offset. It swaps the input pair and its mirror load together, samples VREF on a MIM capacitor in one state, tracks it on a matched MIM capacitor in the other, has a StrongARM comparator weigh the two capacitors, and sets a 5-bit current trim in the op-amp's source resistors. The comparator never touches VREF, so the code does not depend on the load that the ADC puts there.
 
 ```
  vdd (10 ohm, shared with logic)
@@ -9,16 +9,16 @@ spancal reference is a 0.6 V curvature-compensated bandgap reference for the ref
   +-- ref_trimdac <-------- code[4:0], half         trim current into s1, s2
   +-- ref_core: master, mirrors A B C, OUT with RC-fed gate, Q1, Q2 x 24, Q3, R1, R2a/R2b, R4, R3
   |      taps --> ref_opamp (swap, s1, s2) --> second stage into the master (gate line)
-  |      vref ---------------------------------------------------------------> VREF (2 pF)
-  |        +--> ref_hold (sample) --> held --+
-  |        +---------------------------------+--> ref_comparator (strobe) --> cmp
+  |      vref ---------------------------------------------------------------> VREF (1 to 5 pF)
+  |        +--> ref_hold: sample --> held ----+
+  |        |              track  --> tracked -+--> ref_comparator (strobe) --> cmp
   |
-  clk, rst_n, ready, cmp --> ref_cal (SAR) --> swap, sample, strobe, code[4:0], half, done
+  clk, rst_n, ready, cmp --> ref_cal (SAR) --> swap, sample, track, strobe, code[4:0], half, done
 ```
 
 ![Power-up at tt](doc/calibrate_tt.png)
 
-The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the five trial bits follow from about 38 us, and done rises at 93 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
+The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the five trial bits follow from about 38 us, and done rises at 97.8 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
 
 ## Results
 
@@ -83,10 +83,10 @@ It builds the netlists and the Icarus image, runs the measurement code's unit te
 | ref_opamp | xschem | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
 | ref_trimdac | xschem | vdd vss gate code4 code3 code2 code1 code0 half s1 s2 | binary sink cells of 1 to 16 units and a half unit, steered by PMOS switches to s1 (bit set) or s2 |
 | ref_startup | xschem | vdd vss gate ready | pulls the gate line down until a copy of the core current trips a detector, then lets go and raises ready |
-| ref_hold | xschem | vdd vss vref sample held | transmission gate with half-size dummies and a 2 pF MIM capacitor |
+| ref_hold | xschem | vdd vss vref sample track held tracked | two equal tracks from VREF, each a transmission gate with half-size dummies into a 2 pF MIM capacitor, drawn as a matched pair |
 | ref_comparator | xschem | vdd vss inp inn strobe cmp | PMOS-input StrongARM with an SR latch, cmp high when inp is above inn |
-| ref_analog | SPICE | vdd vss vref swap sample strobe code4 code3 code2 code1 code0 half cmp ready | the leaves and their wiring |
-| ref_cal | SystemVerilog | clk rst_n ready cmp swap sample strobe code[4:0] half done | power-up SAR, with the wrapper ref_cal_cosim for d_cosim |
+| ref_analog | SPICE | vdd vss vref swap sample track strobe code4 code3 code2 code1 code0 half cmp ready | the leaves and their wiring |
+| ref_cal | SystemVerilog | clk rst_n ready cmp swap sample track strobe code[4:0] half done | power-up SAR, with the wrapper ref_cal_cosim for d_cosim |
 
 Two ports go beyond a plain netlist of the reference. The op-amp's output leaves ref_core as drive and meets the gate line in ref_analog, so that the stability testbench can break the loop there. The op-amp's tail bias takes its gate from the gate line through bias, so that a broken loop still biases the tail as the closed one does.
 
@@ -94,7 +94,19 @@ The IP's pins are vdd, vss, vref, clk (2 MHz), rst_n (the chip's power-on reset,
 
 ## Calibration
 
-ref_cal holds the reset code 11111 with the sample switch closed until rst_n and ready are both high, waits 48 clocks, and then decides five bits, MSB first. For each bit it tracks VREF in state 0 for 10 clocks, opens the sample switch for one clock, settles in state 1 for 10 clocks, and strobes the comparator once. A bit is kept when the comparator reports VREF in state 1 above the held state-0 value. At done it sets the half-weight cell, returns to state 0, and stops the comparator's clock. The counts are parameters of ref_cal.
+ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 48 clocks. It decides five bits, MSB first, in the steps below. The counts are parameters of ref_cal.
+
+| Step | swap | sample | track | strobe | Clocks at 2 MHz |
+|---|---|---|---|---|---|
+| set the trial bit, both capacitors track VREF in state 0 | 0 | 1 | 1 | 0 | 10 |
+| open the sample switch | 0 | 0 | 1 | 0 | 1 |
+| settle in state 1, the second capacitor tracks | 1 | 0 | 1 | 0 | 10 |
+| open the track switch | 1 | 0 | 0 | 0 | 1 |
+| strobe, keep the bit if tracked is above held | 1 | 0 | 0 | 1 | 1 |
+
+At done ref_cal sets the half-weight cell, returns to state 0 with both switches open, and stops the comparator's clock. When ready drops, it returns to reset and both switches track again. The track capacitor follows VREF from reset on, so the swap never dumps an uncharged capacitor onto VREF.
+
+The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF). The offset-share record (`signoff sim records/offset.toml offset --corner tt`) puts the op-amp's flipping offset at 0.72 mV sigma at tt, 3.0 steps, so the range covers 5.1 sigma. The NMOS load mirror gives 0.32 mV of that and the input pair 0.64 mV.
 
 ## Layout of the repository
 
@@ -107,9 +119,9 @@ ref_cal holds the reset code 11111 with the sample switch closed until rst_n and
 | flow | the OpenROAD flow script and constraints for ref_cal |
 | benches | ngspice testbenches and the scripts that post-process them |
 | spancal | measurement code (box TC, settle time, peak-to-peak, loop gain and phase margin, SAR search) |
-| tests | unit tests of the measurement code, with their inputs in tests/cases |
+| tests | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| records | the corner crossings, a configuration and a script that run outside CI |
-| doc | the design review table, the design failures, the corner crossings and the plot |
+| records | runs outside CI: the corner crossings and the op-amp's offset shares |
+| doc | the design review table, the design failures, the corner crossings, the long mismatch record and the plot |
 
 The schematics in xschem are generated from design/*.net by `make`, which also writes the netlists into build/xschem. doc/calibrate_tt.png is generated by tools/plot_calibrate.py from the calibrate run at tt.

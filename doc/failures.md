@@ -61,3 +61,28 @@ The pair then moved into a well on its tail. On its own, that left the tail and 
 ## DC sweeps jumped between nearby solutions
 
 At ff, 1.62 V and 100 C the tempco bench first gave 116 ppm/C for the matched search, with VREF jumping by 8 mV between -40 and -35 C and staying on the other branch. The loop multiplies an error at the op-amp input by about 13, and the simulator's default relative tolerance (reltol = 1e-4) accepts about 60 uV there, so a sweep that starts each point from the last one can settle a millivolt or more away. The DC search decks now set reltol = 1e-6, and the same case gives 17.4 ppm/C with a smooth curve. The calibrate transient gives the same VREF to 10 uV at either tolerance.
+
+The tolerance alone did not make every sweep smooth. Two more causes were found in the same runs:
+
+- The comparator's idle SR latch has a metastable DC solution. Newton sometimes stalled on it, and the step then moved VREF by up to a millivolt. The DC decks now set a nodeset on cmp, which puts the latch in one of its stable states.
+- When a DC point failed, ngspice fell back to a transient operating point, which left the MOS models at a different temperature from the rest of the deck. The DC search now fails a deck whose log shows that fallback, and every temperature sweep runs up and down and must agree to 20 uV.
+
+## Calibration moved with the VREF load
+
+The first hold scheme compared the held state-0 sample with the VREF node itself. The comparator's tail, parked at vss between strobes with the pair's well on it, kicked both inputs at every strobe, and the kick divided against whatever loaded VREF. In trial runs at tt with 1.5, 2.5 and about 9 pF on VREF in place of 2 pF, the calibrated code became 19, 12 and 4 and VREF 0.615, 0.594 and 0.570 V. A second MIM capacitor, matched to the hold capacitor, now tracks VREF in state 1 and opens one clock before the strobe, so the comparator weighs two equal isolated capacitors. The calibrate bench at tt gives code 01111 with half set and VREF 0.5993 V with 1, 2 and 5 pF.
+
+Two faults of the new hold's benches were met on the way. In the mismatch bench's comparator run, the two capacitors first floated until their switches closed, and that first closure showed up as a false hold step. The switches are now closed from the start of the run, as ref_cal keeps them through reset. A load value written with a space in the configuration (2 p) was read only up to the space, so the load values are written without spaces.
+
+## Temperature sweep searched at the corner's temperature
+
+The tempco bench first searched the code at the corner's own temperature (-40 C at ss_cold, 100 C at ff_hot) and swept from there. The specification holds the code found at 27 C. The search now runs at 27 C with the corner's process, supply and passives, and the sweep holds that code.
+
+## Committed schematics lagged their device lists
+
+The schematics are written from design/*.net on every build, and four committed schematics were older than their lists, so a build on a clean clone changed tracked files. They are committed as the generator writes them, and .ci/run fails when the build leaves `git status` unclean.
+
+## Load mirror offset limited the trim range
+
+The mismatch bench's code spread had a sigma near 5 steps, so the range of 15.5 steps either side covered only about 3 sigma. records/offset_shares.py shifts each op-amp device's threshold by 1 mV (and each resistor by 1 %) in turn, finds the fractional code at which both swap states agree, and weights each shift by the kit's mismatch sigma for that device. At tt the NMOS load mirror (W = 8 um, L = 4 um, two fingers) gave 0.93 mV of input-referred sigma, the pair 0.64 mV and the source resistors 0.09 mV, 1.13 mV in all or 5.4 steps. The load is now W = 24 um, L = 12 um, which cuts its share to 0.32 mV, because the share of a device in strong inversion falls with its length. The source resistors were lengthened to 12.5 um at W = 1.41 um, which raises the input step from 0.211 to 0.237 mV (3.04 mV at VREF). The offset is now 0.72 mV, 3.0 steps, and the range covers 5.1 sigma. Doubling the pair's area would have cut its share as well, but it loads the VB node, whose pole then falls near the unity gain.
+
+The longer load moved the mirror's pole down, and the phase margin at tt fell from 52 to 43 degrees. A larger Miller capacitor (52 um square) restored 47 degrees but lowered the unity gain to 96 kHz. The nulling resistor was raised instead, from 150 to 464 squares (about 150 kOhm), which puts its zero below the mirror's pole. Trial runs with 217, 290, 377 and 464 squares gave 46, 49, 52.5 and 55.5 degrees at tt, and the last gives 55.3 degrees at ss_cold and 55.5 degrees at ff_hot.
