@@ -5,7 +5,6 @@ import glob
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from spancal.measure import figure_line  # noqa: E402
-from dcsearch import DUT, paths  # noqa: E402
+from dcsearch import DUT, paths, run_deck, set_code  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
@@ -146,11 +145,6 @@ def group_of(name):
     return "other"
 
 
-def set_code(code, vdd):
-    return "".join(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}\n"
-                   for bit in range(BITS - 1, -1, -1))
-
-
 def points(label, codes, vdd):
     """Operating points at the given codes in both swap states, each echoed once."""
     lines = []
@@ -161,20 +155,6 @@ def points(label, codes, vdd):
             lines += ["op", "let vr = v(vref)", "let diff = v(xdut.s2) - v(xdut.s1)",
                       f'echo "point {label} {state} {code} $&vr $&diff"']
     return lines
-
-
-def run_deck(folder, name, text):
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    print(f"offset_shares: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*(error|Error)", log, re.M):
-        raise SystemExit(f"offset_shares: {name} failed, see {name}.log")
-    return log
 
 
 def parse_points(log):

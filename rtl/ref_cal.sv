@@ -3,9 +3,10 @@
 
 module ref_cal #(
     parameter logic [4:0] RESET_CODE    = 5'b11111,
-    parameter int         WAIT_CYCLES   = 48,
-    parameter int         TRACK_CYCLES  = 10,
-    parameter int         SETTLE_CYCLES = 10
+    parameter int         WAIT_CYCLES        = 40,
+    parameter int         FIRST_TRACK_CYCLES = 18,
+    parameter int         TRACK_CYCLES       = 10,
+    parameter int         SETTLE_CYCLES      = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,9 +21,10 @@ module ref_cal #(
     output logic       done
 );
 
-    localparam int LONGEST = (WAIT_CYCLES > TRACK_CYCLES)
+    localparam int LONGEST_TRACK = (FIRST_TRACK_CYCLES > TRACK_CYCLES) ? FIRST_TRACK_CYCLES : TRACK_CYCLES;
+    localparam int LONGEST = (WAIT_CYCLES > LONGEST_TRACK)
                            ? ((WAIT_CYCLES > SETTLE_CYCLES) ? WAIT_CYCLES : SETTLE_CYCLES)
-                           : ((TRACK_CYCLES > SETTLE_CYCLES) ? TRACK_CYCLES : SETTLE_CYCLES);
+                           : ((LONGEST_TRACK > SETTLE_CYCLES) ? LONGEST_TRACK : SETTLE_CYCLES);
     localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 
     localparam logic [2:0] WAIT    = 3'd0;
@@ -86,8 +88,10 @@ module ref_cal #(
                     end
                 end
 
+                // The first trial follows the step from the reset code, the
+                // largest code step of the search, so it tracks longer.
                 TRACK: begin
-                    if (count == COUNT_WIDTH'(TRACK_CYCLES - 1)) begin
+                    if (count == COUNT_WIDTH'((trial == 5'b10000 ? FIRST_TRACK_CYCLES : TRACK_CYCLES) - 1)) begin
                         state  <= OPEN;
                         count  <= '0;
                         sample <= 1'b0;

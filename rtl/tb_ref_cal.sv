@@ -5,10 +5,12 @@ module tb_ref_cal;
 
     localparam real        PERIOD        = 500.0;
     localparam logic [4:0] RESET_CODE    = 5'b11111;
-    localparam int         WAIT_CYCLES   = 48;
-    localparam int         TRACK_CYCLES  = 10;
-    localparam int         SETTLE_CYCLES = 10;
-    localparam int         SEARCH_CYCLES = 5 * (TRACK_CYCLES + 1 + SETTLE_CYCLES + 1 + 1);
+    localparam int         WAIT_CYCLES        = 40;
+    localparam int         FIRST_TRACK_CYCLES = 18;
+    localparam int         TRACK_CYCLES       = 10;
+    localparam int         SETTLE_CYCLES      = 10;
+    localparam int         SEARCH_CYCLES      = 5 * (TRACK_CYCLES + 1 + SETTLE_CYCLES + 1 + 1)
+                                              + FIRST_TRACK_CYCLES - TRACK_CYCLES;
     localparam int         DONE_TIMEOUT  = 4000;
     localparam int         RANDOM_CASES  = 8;
 
@@ -190,8 +192,9 @@ module tb_ref_cal;
                 fail("track open in state 1 for more than one clock before the strobe");
             if (strobe && !previous_strobe && (previous_track || isolate_run != 1))
                 fail($sformatf("strobe rose %0d clocks after track opened", isolate_run));
-            if (previous_sample && !sample && !done && !reset_seen && track_run != TRACK_CYCLES)
-                fail($sformatf("sample opened after %0d clocks of tracking", track_run));
+            if (previous_sample && !sample && !done && !reset_seen
+                && track_run != (code == 5'b10000 ? FIRST_TRACK_CYCLES : TRACK_CYCLES))
+                fail($sformatf("sample opened after %0d clocks of tracking at code %b", track_run, code));
             if (previous_done && !done && !reset_seen)
                 fail("done fell without a reset");
             if (code != previous_code && !previous_strobe && code != RESET_CODE

@@ -83,6 +83,27 @@ The schematics are written from design/*.net on every build, and four committed 
 
 ## Load mirror offset limited the trim range
 
-The mismatch bench's code spread had a sigma near 5 steps, so the range of 15.5 steps either side covered only about 3 sigma. records/offset_shares.py shifts each op-amp device's threshold by 1 mV (and each resistor by 1 %) in turn, finds the fractional code at which both swap states agree, and weights each shift by the kit's mismatch sigma for that device. At tt the NMOS load mirror (W = 8 um, L = 4 um, two fingers) gave 0.93 mV of input-referred sigma, the pair 0.64 mV and the source resistors 0.09 mV, 1.13 mV in all or 5.4 steps. The load is now W = 24 um, L = 12 um, which cuts its share to 0.32 mV, because the share of a device in strong inversion falls with its length. The source resistors were lengthened to 12.5 um at W = 1.41 um, which raises the input step from 0.211 to 0.237 mV (3.04 mV at VREF). The offset is now 0.72 mV, 3.0 steps, and the range covers 5.1 sigma. Doubling the pair's area would have cut its share as well, but it loads the VB node, whose pole then falls near the unity gain.
+The mismatch bench's code spread had a sigma near 5 steps, so the range of 15.5 steps either side covered only about 3 sigma. The offset-share record (records/offset_shares.py, run with `signoff sim records/offset.toml offset --corner tt`) shifts each op-amp device's threshold by 1 mV, and each resistor by 1 %, in turn. It finds the fractional code at which both swap states agree, and weights each shift by the kit's mismatch sigma for that device. On the first op-amp at tt, the NMOS load mirror (W = 8 um, L = 4 um) gave 0.93 mV of input-referred sigma, the pair 0.64 mV and the source resistors 0.09 mV, 1.13 mV in all or 5.4 steps.
 
-The longer load moved the mirror's pole down, and the phase margin at tt fell from 52 to 43 degrees. A larger Miller capacitor (52 um square) restored 47 degrees but lowered the unity gain to 96 kHz. The nulling resistor was raised instead, from 150 to 464 squares (about 150 kOhm), which puts its zero below the mirror's pole. Trial runs with 217, 290, 377 and 464 squares gave 46, 49, 52.5 and 55.5 degrees at tt, and the last gives 55.3 degrees at ss_cold and 55.5 degrees at ff_hot.
+The load was lengthened to L = 12 um, because a strong-inversion device's share falls with its length, and the source resistors to 12.5 um at W = 1.41 um, which raises the input step from 0.211 to 0.236 mV. That gave 0.72 mV, 3.0 steps. The longer load moved the mirror's pole down, and the phase margin at tt fell from 52 to 43 degrees. A larger Miller capacitor (52 um square) restored 47 degrees but lowered the unity gain to 96 kHz. Raising the nulling resistor instead put its zero below the mirror's pole. Trial runs with 217, 290, 377 and 464 squares gave 46, 49, 52.5 and 55.5 degrees at tt.
+
+## Supply rejection at the mixed corners
+
+The crossings with the mixed process corners then gave 44.0 dB at sf, 1.62 V, -40 C and 44.2 dB at fs, 1.62 V, 100 C. Trial runs with the psrr bench showed two causes:
+
+- At sf and -40 C the pair needed 0.79 V of source-gate voltage, which left the tail source 0.16 V, so the tail current followed vdd. The pair is now twice as wide (W = 96 um) and the tail source twice as long (L = 12 um, W = 300 um), which also halves the pair's offset share.
+- At fs and 100 C the pair had 0.23 V from source to drain, and the first stage's gain fell to a loop gain of 18. The load is now twice as wide (W = 48 um), which lowers its gate-source voltage, and the second stage follows it.
+
+The 10 kHz figure also depends on how well CX cancels the Miller capacitor's supply current, and the best ratio moves with the corner, because the op-amp's own low-frequency rejection adds to the residual. Trial runs at ten corners with CX at 1.025, 1.05, 1.062 and 1.075 times CC gave worst cases of 43.7, 47.5, 50.1 and 47.2 dB, so CX is 6 % larger than CC. The offset of the op-amp is now 0.51 mV sigma, 2.2 steps, and the range covers 7.2 sigma.
+
+## First trial sampled before VREF settled
+
+With the wider op-amp the calibrate bench at tt ended at code 10000 with 1 and 2 pF on VREF and at 01111 with 5 pF, although the DC search balances at code 15.74. The first trial steps the code from 11111 to 10000, and VREF moves by 49 mV. Ten clocks later, when the sample switch opens, VREF still undershot its final value by 2.9 mV with 2 pF, against a state difference of 1.6 mV at code 10000, so the MSB was kept. A 5 pF load filters the ringing and left 0.7 mV. A smaller Miller capacitor (40 um square) settled in time but left 43 degrees of phase margin at ss, 1.62 V, -40 C with low passives. The nulling resistor was raised from 464 to 580 squares (about 190 kOhm), which damps the loop (phase margin 56 degrees at tt) and gives code 01111 at 1, 2 and 5 pF. A larger resistor (696 squares) damps it further but spoils the CX cancellation at 10 kHz (44 dB at ff, 1.98 V, 100 C with high passives).
+
+## DC points that did not converge
+
+After the op-amp grew, the tempco bench failed at some crossings and at tt, where a sweep's first point did not converge from zero and ngspice fell back to a transient operating point. With both hold switches open, the two capacitor nodes float in a DC solution. A nodeset on the gate line helped at one corner and failed at another. The DC decks now put a 1 TOhm shunt on every node (rshunt), which defines the floating nodes and moved VREF by less than 4 uV in a trial run at tt.
+
+## Repeated time points in the calibrate transient
+
+At sf, 1.62 V, -40 C with 5 pF the calibrate post-processing stopped on a time that was not strictly increasing. ngspice writes a time point more than once where the d_cosim outputs change. The transient posts now keep the last sample of each repeated time and still fail on a time that goes backwards.
