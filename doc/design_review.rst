@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuit was drawn up, by reading and hand calculation. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. The last column says whether that run has been made on the present schematics, and what it gave. A run named "signoff sim" was made with ``signoff sim signoff/spancal_ref.toml BENCH --corner CORNER``, and "signoff run" means the whole configuration. DR12 and DR13 come from a second reading of the plan.
+The plan was reviewed against the specification before the circuit was drawn up, by reading and hand calculation. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. The last column says whether that run has been made on the present schematics, and what it gave. A run named "signoff sim" was made with ``signoff sim signoff/spancal_ref.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot, and the crossings are those of doc/crossings.md. DR12 and DR13 come from a second reading of the plan. DR14 comes from re-running the first circuit with cases that its benches did not hold, and DR15 to DR19 from a review of the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -18,37 +18,37 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - An NMOS second stage with Miller Cc ties the gate line to vss above the op-amp's dominant pole, so every mirror takes the whole supply ripple. PSRR at 10 kHz comes out near 27 dB.
      - The second stage sinks into the diode-connected PMOS master, so the gate line sits one VSG below vdd at every frequency.
      - psrr bench at every corner, printing v(gate)/v(vdd) at 10 kHz (gate_follow_10k).
-     - Made in signoff run at tt, ss_cold and ff_hot. PSRR at 10 kHz is 56.4 to 62.1 dB, and v(gate)/v(vdd) is 1.001 to 1.002.
+     - Made with signoff sim. PSRR at 10 kHz is 51.5 to 54.6 dB, and v(gate)/v(vdd) is 1.001. At the seven crossings it is 47.3 to 61.0 dB (doc/crossings.md).
    * - DR2
      - serious
      - With 1 pF from the gate line to vdd, the second stage's 1/gm loads the line and a 20 MHz supply square reaches OUT's VSG, giving 3.6 to 17 mV p-p on VREF.
      - As DR1, and OUT takes its gate through an RC (RO, 100 kOhm, and the MOS capacitor CO) to vdd.
      - ripple bench with the square on vdd at every corner, and once at ff, 1.62 V, 100 C with low passives.
-     - Made in signoff run at the three corners, 0.22 to 0.24 mV p-p, and once at ff, 1.62 V, 100 C with low passives (doc/crossings.md), 0.30 mV p-p.
+     - Made with signoff sim, 0.26 to 0.30 mV p-p, and at the seven crossings, at most 0.36 mV p-p (ff, 1.62 V, 100 C with low passives).
    * - DR3
      - serious
      - R2 and R4 shunt the core nodes, so the gain G from op-amp offset to VREF is 12 to 21 rather than 10, and noise and trim step grow with it.
      - Q2 : Q1 = 24, k = 0.82, branches near 6 uA, giving G near 12.
      - tempco prints gain_g and trim_step_mv at every corner.
-     - Made in signoff run. G is 12.8 to 13.5 and the trim step 2.95 to 3.11 mV.
+     - Made with signoff sim (tempco). G is 12.90 to 12.94 and the trim step 2.87 to 3.23 mV.
    * - DR4
      - serious
      - The tap ratio R2a : R2b is outside the swap, and at k = 0.5 its mismatch alone gives about 3 mV at VREF.
      - k = 0.82, R2b in four segments of 520 um2 (2,080 um2 per side) and R2a of 456 um2.
      - tapratio bench, one R2b raised 0.1 %, and the mismatch bench.
-     - Made at tt with signoff sim (tapratio). VREF moves by 1.55 mV after the search, against 1.33 mV predicted from G VB k (1 - k) x 0.1 %, the rest coming from the larger R2 on that side. The mismatch bench gives 2.94 mV sigma after calibration over 30 samples. R2a is still below the 1,200 um2 that the plan asks for.
+     - Made at tt with signoff sim (tapratio). VREF moves by 1.51 mV after the search, against 1.30 mV predicted from G VB k (1 - k) x 0.1 %, the rest coming from the larger R2 on that side. The resistors are now as DR15 asks, and the 200-sample mismatch record (doc/mismatch.md) gives the sigma after calibration.
    * - DR5
      - serious
      - The tap resistors' thermal noise was missing from the budget and brings the total to about 1.1 uV/rtHz.
      - k = 0.82 and branches near 6 uA cut the taps' share.
      - noise bench at 27 and 100 C, printing the shares of the taps and of the pair.
-     - Made in signoff run. At tt the output noise is 0.74 uV/rtHz at 27 C and 0.84 uV/rtHz at 100 C, with shares of 0.21 from the pair and 0.20 from the taps.
+     - Made with signoff sim. At tt the output noise is 0.70 uV/rtHz at 27 C and 0.79 uV/rtHz at 100 C, with shares of 0.18 to 0.19 from the pair and 0.24 from the taps. The worst of all corners and crossings is 0.85 uV/rtHz (ff, 1.98 V, 100 C with high passives).
    * - DR6
      - serious
      - Below about 0.6 of the final current at ss_cold the PNPs do not conduct, so the op-amp sees only its offset and the core can fall back to zero after release.
      - Reset code 11111, which raises the current in state 0, held through the wait. ref_startup lets go near 0.7 of the final current.
      - startup bench at the reset code, with recorded cases at the adverse code ends (00000 in state 0, 11111 in state 1) and both ramps.
-     - Made in signoff run at tt, ss_cold and ff_hot. Every case starts. At ss_cold the adverse cases reach 1 % in 24.7 us (10 us ramp) and 857 us (1 ms ramp).
+     - Made with signoff sim at tt, ss_cold and ff_hot, and at the crossings. Every case starts. At ss_cold the adverse cases reach 1 % in 35.3 us (10 us ramp) and 866 us (1 ms ramp).
    * - DR7
      - moderate
      - Calibration tied only to a fixed wait after rst_n can run with the supply still at 1.3 V on a 1 ms ramp at ss_cold.
@@ -60,13 +60,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - pfet_01v8_lvt in the pair has a larger threshold spread and mismatch.
      - The plan's pfet_01v8 pair cannot bias at 1.62 V in this PDK (doc/failures.md), so the pair is pfet_01v8_lvt with its mismatch counted.
      - stability bench at ss_cold, codes 0 and 31, both states.
-     - Made in signoff run. Phase margin 55.6 degrees at ss_cold in both states.
+     - Made with signoff sim. Phase margin 53.0 degrees at ss_cold in both states.
    * - DR9
      - moderate
      - Mirrors sized for matching load the gate line, and the second pole lands near a 1 MHz unity gain.
      - Unity gain kept at 120 to 175 kHz, below the gate line's pole. The master and Q3's mirror are small, because VREF hardly depends on their matching, which keeps that pole high. The settle counts stay at 10 clocks.
      - stability bench at every corner, codes 0 and 31, both states.
-     - Made in signoff run. Worst phase margin 55.6 degrees (ss_cold), unity gain 121 to 174 kHz.
+     - Made with signoff sim. Worst phase margin 53.0 degrees (ss_cold) and 49.8 degrees at the crossings (ss, 1.62 V, -40 C with low passives), unity gain 106 to 182 kHz at the three corners.
    * - DR10
      - moderate
      - A plain SAR leaves VREF half a step low on average.
@@ -78,16 +78,52 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - Comparator kickback into unequal source impedances gives an offset of 3 to 6 mV at VREF.
      - Hold capacitor matched to the VREF node (2 pF MIM), and the comparator's offset always measured on its real nodes.
      - calibrate transient at tt and ss_cold compared with the DC-search code, and the comparator's offset in the mismatch bench.
-     - Made in signoff run. Without mismatch the calibrate transient ends at code 01111 with half set at tt, ss_cold and ff_hot, the code that the DC search finds at each corner. The mismatch bench measures the comparator's threshold on the real VREF and hold nodes in state 1, near balance, with a sigma of 3.6 mV over 30 samples.
+     - Superseded by DR14. The comparator now weighs two matched MIM capacitors, and the mismatch bench measures its threshold on them near balance.
    * - DR12
      - serious
      - The Miller capacitor couples supply ripple from the gate line into the second stage's input, and the first stage can absorb that current only through an input error. PSRR at 10 kHz would then be near 20 dB.
      - A MIM capacitor CX of the same size as CC from vdd to the load mirror's common gate, so the mirror returns the same current.
      - psrr bench at every corner.
-     - Made in signoff run. With CX 5 % larger than CC, PSRR at 10 kHz is 56.4 to 62.1 dB. In trial runs at the three corners, CX of the same size as CC gave 39 to 46 dB, because the pair's output conductance takes part of the mirrored current.
+     - Made with signoff sim. With CX 6 % larger than CC, PSRR at 10 kHz is 51.5 to 54.6 dB at the three corners and at least 47.3 dB at the crossings. In trial runs at ten corners, CX of 1.025 and 1.075 times CC gave worst cases of 43.7 and 47.2 dB (doc/failures.md).
    * - DR13
      - moderate
      - With matched devices the tempco search ends near code 16, where a drift of the trim current cancels. A three-sigma op-amp offset (2.2 mV at the input) needs about 20 net units, and the DAC cells have little headroom at ss_cold.
      - tempco repeats the search and the sweep with one input device's threshold shifted by +2.2 mV and by -2.2 mV, and tc_ppm is the worst of the three. The DAC cells are checked with s1 and s2 at 1.42 V in the trimdac bench.
      - tempco at every corner, trimdac bench.
-     - Made in signoff run. The worst TC over the three searches is 14.8 ppm/C (ff_hot). At tt the matched search gives 12.1 ppm/C and the shifted ones 14.6 and 11.3 ppm/C. The trimdac bench keeps the full-scale current within 0.72 % with s1 and s2 at 1.42 V.
+     - Made with signoff sim. The worst TC over the three searches is 12.5 ppm/C (tt), and 15.6 ppm/C at the crossings (fs, 1.62 V). At tt the matched search gives 10.1 ppm/C and the shifted ones 12.5 and 8.9 ppm/C. The trimdac bench keeps the full-scale current within 0.63 % with s1 and s2 at 1.42 V at tt.
+   * - DR14
+     - serious (measured)
+     - The comparator's second input was the VREF node, and its tail, parked at vss between strobes with the pair's well on it, kicked both inputs at every strobe. The kick divided against the load on VREF, so at tt the calibrated code was 19, 15, 12 and 4 with 1.5, 2, 2.5 and about 9 pF, and VREF 0.615, 0.603, 0.594 and 0.570 V.
+     - A second MIM capacitor, matched to the hold capacitor, tracks VREF in state 1 and opens one clock before the strobe, so the comparator weighs two equal isolated capacitors and never touches VREF.
+     - calibrate at tt with 1 pF and 5 pF on VREF (rows vref_load_1p and vref_load_5p of the project's configuration), the comparator's threshold on the two capacitors in the mismatch bench, and the new sequence in the logic bench.
+     - Made with signoff sim. calibrate ends at 01111 with half set and VREF 0.5993 V at tt with 1, 2 and 5 pF, and with the same code for every load at ss_cold, ff_hot and the seven crossings. The logic bench passes with no failures. Over MM_SAMPLES mismatch samples the comparator's threshold on the two capacitors has a sigma of MM_CMP mV.
+   * - DR15
+     - moderate
+     - The budget gave the tap ratio 0.7 mV, but the PDK draws each res_high_po body with 2.06 % / sqrt(W L), so R2a of 456 um2 and R2b of 2,080 um2 a side cost about 2 mV at VREF, and R1 and R3 another 0.9 mV. The row was met (2.94 mV over 30 samples), with the resistors as its largest term.
+     - The resistors are restated in units of W = 5.73 um, L = 145 um (831 um2, about 8.16 kOhm): R1 and each R2a of 5 units (4,150 um2), each R2b of 23 units (19,100 um2, k = 23/28 = 0.821) and R3 of 15 units. The calibrated VREF is centred by the unit's length.
+     - mismatch bench (30 samples in CI) and the 200-sample record, tapratio.
+     - Made. The 200-sample record (doc/mismatch.md) gives a sigma of MM_SIGMA mV after calibration and a mean of MM_MEAN mV, and the first 30 samples, which CI runs, MM_SIGMA30 mV. tapratio at tt gives k = 0.8216.
+   * - DR16
+     - serious
+     - A model with code and temperature as parameters cannot be driven by ref_cal in d_cosim, and without a swap input both states give the same VREF, so a calibration on the model would end at 00000 or 11111 whatever the offset.
+     - swap, code[4:0] and half are voltage inputs with smooth thresholds, the offset's sign follows swap, and temperature comes from $temperature.
+     - the recorded calibration over many offsets on the model, and the model bench.
+     - Not built yet. ref_model is on the pending list.
+   * - DR17
+     - moderate
+     - The track capacitor, if left open until the first swap, dumps about 170 mV onto VREF, and at ss_cold with 5 pF of load about 1 mV remains after 10 clocks, so the MSB can be cleared wrongly.
+     - track closes with sample during reset, the wait and each state-0 phase, and again after a restart when ready drops.
+     - logic bench (track high through reset and the wait), calibrate with 5 pF at ss_cold.
+     - Made. The logic bench checks track in every state and passes. calibrate at ss_cold with 5 pF ends at 01111 with half set, VREF 0.6012 V.
+   * - DR18
+     - moderate
+     - The model's temperature terms span only 1, T and T ln T, so its physical parameters cannot all be fitted, and a model flat in temperature would pass the 1.5 mV agreement row on a 1.7 mV box.
+     - XTI and EG typed in from the PDK, VEB1 and VEB3 read from the core's nodes, and the agreement taken over codes 0, 16 and 31 and both supply ends.
+     - model bench at tt, printing the fitted figures and the worst point.
+     - Not built yet. ref_model is on the pending list.
+   * - DR19
+     - moderate
+     - Unit resistor segments that differ from the schematic's lengths fail LVS, because netgen merges series resistors only at equal width and compares length to 1 %.
+     - The schematic is restated in whole units of one segment before drawing, so k becomes a ratio of integers (23 : 5).
+     - lvs of ref_core in its configuration of kind analog.
+     - The schematic is restated (design/ref_core.net). The layout and its LVS are not built yet and stay on the pending list.

@@ -22,36 +22,38 @@ The plot shows one power-up at tt from the calibrate testbench: VREF rises at th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/spancal_ref.toml` on the schematics of the six leaves, with the logic in d_cosim where the row says so. No block is drawn or extracted yet, and no figure comes from a model. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives).
+Every figure below comes from `signoff sim signoff/spancal_ref.toml BENCH --corner CORNER` at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives), on the schematics of the six leaves, with the logic in d_cosim where the row says so. CI runs the same benches through `signoff run`. No block is drawn or extracted yet, and no figure comes from a model.
 
 | Row | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
-| VREF after calibration, typical | 0.594 to 0.606 V | 0.6027 V | tt | calibrate | schematic with logic |
-| VREF after calibration, every corner | 0.588 to 0.612 V | 0.6013 to 0.6030 V | ss_cold, ff_hot | calibrate | schematic with logic |
-| Calibration done and VREF within 1 % | at most 120 us | 92.4 to 97.4 us | ss_cold | calibrate | schematic with logic |
-| Supply current after calibration | at most 40 uA | 34.9 uA | tt | calibrate | schematic with logic |
-| TC, box, -40 to 100 C | at most 35 ppm/C | 10.1 to 14.8 ppm/C | ff_hot | tempco | schematic |
-| TC stretch goal | at most 15 ppm/C | 14.6 ppm/C | tt | tempco | schematic |
-| VREF sigma after calibration (30 samples) | at most 4 mV | 2.94 mV | tt | mismatch | schematic |
-| VREF sigma before calibration (30 samples) | printed | 12.5 mV | tt | mismatch | schematic |
-| PSRR at 10 kHz | at least 45 dB | 56.4 to 62.1 dB | tt | psrr | schematic |
-| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.22 to 0.24 mV | ff_hot | ripple | schematic |
-| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.74 and 0.84 uV/rtHz | tt, 100 C | noise | schematic |
-| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 55.6 to 58.0 deg | ss_cold | stability | schematic |
-| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 55.7 to 58.1 deg | ss_cold | stability | schematic |
-| Start-up from a 10 us ramp | at most 40 us | 16.4 to 21.9 us | ss_cold | startup | schematic |
-| Start-up from a 1 ms ramp | at most 1040 us | 621 to 871 us | ss_cold | startup | schematic |
+| VREF after calibration, typical | 0.594 to 0.606 V | 0.5993 V | tt | calibrate | schematic with logic |
+| VREF after calibration, 1 pF and 5 pF on VREF | 0.594 to 0.606 V | 0.5993 V, code 01111 at both | tt | calibrate | schematic with logic |
+| VREF after calibration, every corner | 0.588 to 0.612 V | 0.5981 to 0.6010 V | ff_hot, ss_cold | calibrate | schematic with logic |
+| Calibration done and VREF within 1 % | at most 120 us | 95.3 to 105.8 us | ss_cold | calibrate | schematic with logic |
+| Supply current after calibration | at most 40 uA | 31.3 uA | tt | calibrate | schematic with logic |
+| TC, box, -40 to 100 C | at most 35 ppm/C | 10.5 to 12.5 ppm/C | tt | tempco | schematic |
+| TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | schematic |
+| VREF sigma after calibration (30 samples) | at most 4 mV | MM_SIGMA30 mV | tt | mismatch | schematic |
+| VREF sigma before calibration (30 samples) | printed | MM_UNCAL30 mV | tt | mismatch | schematic |
+| PSRR at 10 kHz | at least 45 dB | 51.5 to 54.6 dB | ss_cold | psrr | schematic |
+| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.26 to 0.30 mV | ff_hot | ripple | schematic |
+| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | noise | schematic |
+| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 53.0 to 56.9 deg | ss_cold | stability | schematic |
+| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 53.0 to 57.0 deg | ss_cold | stability | schematic |
+| Loop gain at 10 Hz, both states | at least 10 | 56 to 87 | ff_hot | stability | schematic |
+| Start-up from a 10 us ramp | at most 40 us | 20.8 to 29.6 us | ss_cold | startup | schematic |
+| Start-up from a 1 ms ramp | at most 1040 us | 599 to 879 us | ss_cold | startup | schematic |
 | Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | schematic |
 | Model against transistors | at most 1.5 mV | not built | | model | |
 | Logic bench failures | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset | 0 | 0 | | logic | RTL |
-| Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.3 ns | | flow | routed layout |
-| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.108 ns | | flow | routed layout |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.2 ns | | flow | routed layout |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.099 ns | | flow | routed layout |
 | Violations after detailed routing | 0 | 0 | | flow | routed layout |
 
-The TC figure is the worst of three searches at each corner: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV. The same runs print the gain from op-amp offset to VREF (G = 12.8 to 13.5, from the trim step) and the trim step at VREF (2.95 to 3.11 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.21) and from the tap resistors (about 0.20).
+The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV. The same runs print the gain from op-amp offset to VREF (G = 12.9, from the trim step) and the trim step at VREF (2.87 to 3.23 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.19) and from the tap resistors (about 0.24). The loop gain row is the project's own and catches a swap switch on the wrong phase, which the planted fault in tests/faults does.
 
-What is not built or not met yet stands in signoff/pending, which CI prints. The Verilog-A model, the drawn core, the planted faults and the datasheet are among those items.
+The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. What is not built or not met yet stands in signoff/pending, which CI prints. The Verilog-A model, the drawn core, three of the four planted faults and the datasheet are among those items.
 
 ## Getting started
 
@@ -94,7 +96,7 @@ The IP's pins are vdd, vss, vref, clk (2 MHz), rst_n (the chip's power-on reset,
 
 ## Calibration
 
-ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 48 clocks. It decides five bits, MSB first, in the steps below. The counts are parameters of ref_cal.
+ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 40 clocks. It decides five bits, MSB first, in the steps below. The first trial follows the largest code step of the search, from 11111 to 10000, so it tracks for 18 clocks instead of 10. The counts are parameters of ref_cal.
 
 | Step | swap | sample | track | strobe | Clocks at 2 MHz |
 |---|---|---|---|---|---|

@@ -1,32 +1,43 @@
 # Corner crossings
 
-Each block's shortest testbench was run once on the schematics at the three crossings of the corners that the specification's ranges allow. These runs are outside CI. You can repeat them with `bash records/run_crossings.sh`, which uses records/crossings.toml (the project's configuration with three more corners) and leaves its logs in build/crossings.
+Each block's shortest testbench was run once on the schematics at seven crossings of the corners that the specification's ranges allow, besides the three corners that CI runs. These runs are outside CI. You can repeat them with `bash records/run_crossings.sh`, which runs `signoff sim records/crossings.toml BENCH --corner CROSSING` for every bench and crossing (records/crossings.toml is the project's configuration with seven more corners) and leaves its logs in build/crossings. The figures below come from that script on the present schematics, with the calibrate bench run again after the change to ref_cal's first trial (doc/failures.md).
 
 | Crossing | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
 | ff_lowvdd | ff | 1.62 V | 100 C | low |
 | ss_lowpass | ss | 1.62 V | -40 C | low |
 | ff_highpass | ff | 1.98 V | 100 C | high |
+| sf_lowvdd_cold | sf | 1.62 V | -40 C | typical |
+| sf_lowvdd_hot | sf | 1.62 V | 100 C | typical |
+| fs_lowvdd_cold | fs | 1.62 V | -40 C | typical |
+| fs_lowvdd_hot | fs | 1.62 V | 100 C | typical |
 
-Every row of the specification that these benches print holds at the three crossings. The table gives the range over the three.
+Every limit of the specification that these benches print holds at the seven crossings. The table gives the range over them. The tempco bench searches at 27 C with the crossing's process, supply and passives, so its two temperatures of one process give the same figures.
 
 | Bench | Figure | Range over the crossings | Limit |
 |---|---|---|---|
-| calibrate | VREF after calibration | 0.6007 to 0.6033 V | 0.588 to 0.612 V |
-| calibrate | calibration done and VREF within 1 % | 93.3 to 94.2 us | 120 us |
-| calibrate | final code | 01111 with half set at all three | |
-| calibrate | supply current after calibration | 30.4 to 41.2 uA | 40 uA, at typical only |
-| tempco | TC, worst of the three searches | 9.5 to 22.5 ppm/C (ff_lowvdd) | 35 ppm/C |
-| psrr | PSRR at 10 kHz | 56.1 to 60.5 dB | 45 dB |
-| ripple | VREF peak-to-peak | 0.18 to 0.30 mV (ff_lowvdd) | 3 mV |
-| noise | noise at 10 kHz, 27 C and 100 C | 0.69 to 0.90 uV/rtHz | 1 uV/rtHz |
-| stability | phase margin, both states, codes 0 and 31 | 54.1 to 59.1 deg | 45 deg |
-| startup | 10 us ramp, reset code | 17.1 to 20.5 us | 40 us |
-| startup | 1 ms ramp, reset code | 589 to 869 us | 1040 us |
-| startup | adverse code ends, both ramps | start at every crossing, slowest 847 us | |
-| startup | start-up current after start | at most 0.002 nA | 50 nA |
-| comparator | correct decisions | 12 of 12, decision in 2.6 to 5.7 ns | |
-| hold | hold step | -2 to -7 uV | |
-| trimdac | full-scale change with s1 and s2 at 1.42 V | 0.58 to 0.72 % | |
+| calibrate | VREF after calibration | 0.5974 to 0.5991 V | 0.588 to 0.612 V |
+| calibrate | calibration done and VREF within 1 % | 95.8 to 105.3 us | 120 us |
+| calibrate | final code with 1, 2 and 5 pF on VREF | 01111 with half set at every crossing and load | |
+| calibrate | supply current after calibration | 27.6 to 36.8 uA | 40 uA, at typical only |
+| tempco | TC, worst of the three searches | 11.0 to 15.6 ppm/C (fs) | 35 ppm/C |
+| psrr | PSRR at 10 kHz | 47.3 to 61.0 dB | 45 dB |
+| ripple | VREF peak-to-peak | 0.22 to 0.36 mV (ff_lowvdd) | 3 mV |
+| noise | noise at 10 kHz, 27 C and 100 C | 0.65 to 0.85 uV/rtHz | 1 uV/rtHz |
+| stability | phase margin, both states, codes 0 and 31 | 49.8 to 61.9 deg | 45 deg |
+| stability | loop gain at 10 Hz | 25 to 88 | 10 |
+| startup | 10 us ramp, reset code | 22.2 to 28.2 us | 40 us |
+| startup | 1 ms ramp, reset code | 571 to 906 us | 1040 us |
+| startup | adverse code ends, both ramps | start at every crossing, slowest 913 us | |
+| startup | start-up current after start | at most 0.003 nA | 50 nA |
+| comparator | correct decisions | 12 of 12, decision in 2.6 to 6.1 ns | |
+| hold | hold step, held and tracked | -18 to +11 uV, the two within 1.4 uV | |
+| trimdac | full-scale change with s1 and s2 at 1.42 V | 0.53 to 0.88 % | |
 
-The supply current reaches 41.2 uA at ss_lowpass, where the low resistor values raise every branch current. The specification sets the supply current at typical only, so this is not a miss, but it leaves little margin if the resistor spread is larger than the PDK's corners.
+The stretch goal of 15 ppm/C applies at typical only. At fs and 1.62 V the TC is 15.6 ppm/C, which signoff prints as a miss of the stretch row at that corner.
+
+The trimdac bench also sets s1 and s2 to 0.9 V. At ss_lowpass and sf_lowvdd_cold the full-scale current then falls by 56 % and 74 %, but there the sources sit at 1.38 V and 1.42 V in operation, so that case does not arise. Where the sources sit lowest, at fs_lowvdd_hot (0.69 V), a copy of the bench with s1 and s2 at 0.65 V loses 0.8 %.
+
+In the first circuit, tempco at ff_lowvdd gave 22.5 ppm/C. Most of that came from DC sweeps that jumped between nearby solutions, which the tighter tolerances, the nodeset on the comparator's latch and the node shunt of the DC decks removed (doc/failures.md). The present circuit gives 13.4 ppm/C there.
+
+The mixed crossings first showed PSRR at 10 kHz of 44.0 dB at sf_lowvdd_cold and 44.2 dB at fs_lowvdd_hot, which led to the wider op-amp described in doc/failures.md.

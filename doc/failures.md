@@ -98,7 +98,11 @@ The 10 kHz figure also depends on how well CX cancels the Miller capacitor's sup
 
 ## First trial sampled before VREF settled
 
-With the wider op-amp the calibrate bench at tt ended at code 10000 with 1 and 2 pF on VREF and at 01111 with 5 pF, although the DC search balances at code 15.74. The first trial steps the code from 11111 to 10000, and VREF moves by 49 mV. Ten clocks later, when the sample switch opens, VREF still undershot its final value by 2.9 mV with 2 pF, against a state difference of 1.6 mV at code 10000, so the MSB was kept. A 5 pF load filters the ringing and left 0.7 mV. A smaller Miller capacitor (40 um square) settled in time but left 43 degrees of phase margin at ss, 1.62 V, -40 C with low passives. The nulling resistor was raised from 464 to 580 squares (about 190 kOhm), which damps the loop (phase margin 56 degrees at tt) and gives code 01111 at 1, 2 and 5 pF. A larger resistor (696 squares) damps it further but spoils the CX cancellation at 10 kHz (44 dB at ff, 1.98 V, 100 C with high passives).
+With the wider op-amp the calibrate bench at tt ended at code 10000 with 1 and 2 pF on VREF and at 01111 with 5 pF, although the DC search balances at code 15.74. The first trial steps the code from 11111 to 10000, and VREF moves by 49 mV. Ten clocks later, when the sample switch opened, VREF still undershot its final value by 2.9 mV with 2 pF, against a difference between the states of 1.6 mV at code 10000, so the MSB was kept. A 5 pF load filters the ringing and left 0.7 mV.
+
+Two circuit changes were tried first. A smaller Miller capacitor (40 um square) settled in time at tt but left 43 degrees of phase margin at ss, 1.62 V, -40 C with low passives. Raising the nulling resistor from 464 to 580 squares (about 190 kOhm) damped the loop (phase margin 56 degrees at tt) and gave 01111 at tt with every load, but ff_hot still ended at 10000, 4 mV short of settled after ten clocks. A larger resistor (696 squares) spoils the CX cancellation at 10 kHz (44 dB at ff, 1.98 V, 100 C with high passives).
+
+The later trials step the code by 8 units or less, and a swap step is proportional to the distance from balance, so only the first trial needs more time. ref_cal now tracks the first trial for 18 clocks and waits 40 clocks instead of 48 after ready, which keeps the total. VREF is then within 0.3 mV of its final value when the sample switch opens, at tt and ff_hot with 1, 2 and 5 pF, and both end at 01111 with half set.
 
 ## DC points that did not converge
 
