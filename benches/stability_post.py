@@ -15,10 +15,11 @@ def loop_figures(loops):
     margins = {}
     for (state, code), (frequency, loop) in sorted(loops.items()):
         # A return ratio that is not positive two decades below the dominant
-        # pole is a positive loop, and its phase margin means nothing.
-        if loop[0].real <= 0:
+        # pole is a positive loop, and one below unity never crosses it, so
+        # neither has a phase margin.
+        if loop[0].real <= 0 or abs(loop[0]) < 1:
             print(f"stability_post: state {state}, code {code}: loop gain at {frequency[0]:g} Hz "
-                  f"is {loop[0]:.3g}, not positive, so no phase margin", flush=True)
+                  f"is {loop[0]:.3g}, not above unity, so no phase margin", flush=True)
             margins.setdefault(state, {})[code] = None
             continue
         margin, unity = phase_margin(frequency, loop)

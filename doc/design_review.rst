@@ -54,7 +54,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - Calibration tied only to a fixed wait after rst_n can run with the supply still at 1.3 V on a 1 ms ramp at ss_cold.
      - ref_startup raises ready when it lets go, and the wait counts from rst_n and ready both high.
      - logic bench with ready late, and a recorded calibrate run at ss_cold with a 1 ms ramp and rst_n released at 1.55 V.
-     - Logic bench made in signoff run (case late_ready passes). The 1 ms run was made at ss_cold with signoff sim (calibrate_slow): rst_n rises at 957 us, done at 1037 us, and the code is 01111 with half set, the same as from the 10 us ramp, with VREF at 0.6013 V.
+     - Logic bench made with signoff sim (case late_ready passes). The 1 ms run was made at ss_cold with signoff sim (calibrate_slow): rst_n rises at 957 us, done at 1039 us, and the code is 01111 with half set, the same as from the 10 us ramp, with VREF at 0.5996 V.
    * - DR8
      - moderate
      - pfet_01v8_lvt in the pair has a larger threshold spread and mismatch.

@@ -39,6 +39,7 @@ class Summary(unittest.TestCase):
         self.assertIn("| outside: sample 3 | 613.50 mV at code 31 |", text)
         self.assertIn("| outside: sample 7 | 586.50 mV at code 0 |", text)
         self.assertIn("| samples with figures | 4 of 7 |", text)
+        self.assertIn("| comparator threshold on the two capacitors, sigma | 1.44 mV |", text)
 
     def test_worst_in_both_orders(self):
         print("  the worst sample is found in either order and on either side", file=sys.stderr)

@@ -58,10 +58,21 @@ class LoopFigures(unittest.TestCase):
         self.assertIn("pm_state1_deg", found)
         self.assertLess(found["loop_gain_10hz"], 0)
 
-    def test_loop_below_unity_fails(self):
-        print("  a loop below unity at 10 Hz must raise", file=sys.stderr)
+    def test_loop_below_unity_gives_no_margin(self):
+        print("  a loop below unity at 10 Hz leaves its state without a margin", file=sys.stderr)
         loops = self.cases((55,) * 4)
         loops[1, 0] = (FREQUENCY, loops[1, 0][1] / 1000)
+        found = figures(loops)
+        self.assertNotIn("pm_state1_deg", found)
+        self.assertIn("pm_state0_deg", found)
+        self.assertAlmostEqual(found["loop_gain_10hz"], 0.08, delta=0.01)
+
+    def test_garbled_loop_fails(self):
+        print("  a loop with a non-finite point must raise", file=sys.stderr)
+        loops = self.cases((55,) * 4)
+        broken = loops[0, 0][1].copy()
+        broken[40] = np.nan
+        loops[0, 0] = (FREQUENCY, broken)
         with self.assertRaises(ValueError):
             figures(loops)
 

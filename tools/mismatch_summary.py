@@ -55,6 +55,7 @@ def report(rows, failures, expected):
     calibrated = np.array([figures["vref_cal_mv"] for _, figures in rows])
     uncalibrated = np.array([figures["vref_uncal_mv"] for _, figures in rows])
     codes = np.array([figures["code"] for _, figures in rows])
+    thresholds = np.array([figures["comparator_offset_mv"] for _, figures in rows])
     worst = int(np.argmax(np.abs(calibrated - 600.0)))
     outside = [(sample, figures) for sample, figures in rows
                if not WINDOW_MV[0] <= figures["vref_cal_mv"] <= WINDOW_MV[1]]
@@ -67,6 +68,7 @@ def report(rows, failures, expected):
     print(f"| calibrated VREF, sigma | {calibrated.std(ddof=1):.2f} mV |")
     print(f"| uncalibrated VREF, sigma | {uncalibrated.std(ddof=1):.2f} mV |")
     print(f"| code, mean and sigma | {codes.mean():.2f}, {codes.std(ddof=1):.2f} steps |")
+    print(f"| comparator threshold on the two capacitors, sigma | {thresholds.std(ddof=1):.2f} mV |")
     print(f"| codes at a range end (0 or 31) | {ends} |")
     print(f"| worst sample | {rows[worst][0]}, {calibrated[worst]:.2f} mV at code {int(codes[worst])} |")
     print(f"| samples outside {WINDOW_MV[0]:.0f} to {WINDOW_MV[1]:.0f} mV | {len(outside)} |")

@@ -75,6 +75,8 @@ make test
 
 It builds the netlists and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
 
+Three records run outside CI, because they take longer than CI can afford. `bash records/run_crossings.sh` runs every bench at seven more corner crossings (doc/crossings.md). `make mismatch-long` runs the mismatch bench on 200 samples at tt and prints a summary (doc/mismatch.md). `signoff sim records/offset.toml offset --corner tt` prints each op-amp device's share of the offset that the trim must cover.
+
 `signoff` is the project's sign-off tool and a tool that the project needs. Only SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
 
 ## Blocks

@@ -111,3 +111,7 @@ After the op-amp grew, the tempco bench failed at some crossings and at tt, wher
 ## Repeated time points in the calibrate transient
 
 At sf, 1.62 V, -40 C with 5 pF the calibrate post-processing stopped on a time that was not strictly increasing. ngspice writes a time point more than once where the d_cosim outputs change. The transient posts now keep the last sample of each repeated time and still fail on a time that goes backwards.
+
+## Loop figures stopped on the planted fault
+
+With the planted load-swap fault, the stability bench's post-processing stopped on a state whose loop gain was positive but below unity, so signoff saw no figure and could not count the fault as caught. A loop that is not above unity at 10 Hz now gets no phase margin, the state's margin row gets no value and fails, and the loop gain row reads the fault (-0.97 to -0.02 at the three corners).
