@@ -18,7 +18,7 @@ spancal reference is a 0.6 V curvature-compensated bandgap reference for the ref
 
 ![Power-up at tt](doc/calibrate_tt.png)
 
-The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the five trial bits follow from about 38 us, and done rises at 97.8 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
+The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the first trial starts at about 39 us, and done rises at 100.3 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
 
 ## Results
 
