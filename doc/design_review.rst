@@ -96,13 +96,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The comparator's second input was the VREF node, and its tail, parked at vss between strobes with the pair's well on it, kicked both inputs at every strobe. The kick divided against the load on VREF, so at tt the calibrated code was 19, 15, 12 and 4 with 1.5, 2, 2.5 and about 9 pF, and VREF 0.615, 0.603, 0.594 and 0.570 V.
      - A second MIM capacitor, matched to the hold capacitor, tracks VREF in state 1 and opens one clock before the strobe, so the comparator weighs two equal isolated capacitors and never touches VREF.
      - calibrate at tt with 1 pF and 5 pF on VREF (rows vref_load_1p and vref_load_5p of the project's configuration), the comparator's threshold on the two capacitors in the mismatch bench, and the new sequence in the logic bench.
-     - Made with signoff sim. calibrate ends at 01111 with half set and VREF 0.5993 V at tt with 1, 2 and 5 pF, and with the same code for every load at ss_cold, ff_hot and the seven crossings. The logic bench passes with no failures. Over MM_SAMPLES mismatch samples the comparator's threshold on the two capacitors has a sigma of MM_CMP mV.
+     - Made with signoff sim. calibrate ends at 01111 with half set and VREF 0.5993 V at tt with 1, 2 and 5 pF, and with the same code for every load at ss_cold, ff_hot and the seven crossings. The logic bench passes with no failures. Over 200 mismatch samples the comparator's threshold on the two capacitors has a sigma of 3.08 mV.
    * - DR15
      - moderate
      - The budget gave the tap ratio 0.7 mV, but the PDK draws each res_high_po body with 2.06 % / sqrt(W L), so R2a of 456 um2 and R2b of 2,080 um2 a side cost about 2 mV at VREF, and R1 and R3 another 0.9 mV. The row was met (2.94 mV over 30 samples), with the resistors as its largest term.
      - The resistors are restated in units of W = 5.73 um, L = 145 um (831 um2, about 8.16 kOhm): R1 and each R2a of 5 units (4,150 um2), each R2b of 23 units (19,100 um2, k = 23/28 = 0.821) and R3 of 15 units. The calibrated VREF is centred by the unit's length.
      - mismatch bench (30 samples in CI) and the 200-sample record, tapratio.
-     - Made. The 200-sample record (doc/mismatch.md) gives a sigma of MM_SIGMA mV after calibration and a mean of MM_MEAN mV, and the first 30 samples, which CI runs, MM_SIGMA30 mV. tapratio at tt gives k = 0.8216.
+     - Made. The 200-sample record (doc/mismatch.md) gives a sigma of 3.04 mV after calibration and a mean of 599.87 mV, and the first 30 samples, which CI runs, 3.05 mV. tapratio at tt gives k = 0.8216.
    * - DR16
      - serious
      - A model with code and temperature as parameters cannot be driven by ref_cal in d_cosim, and without a swap input both states give the same VREF, so a calibration on the model would end at 00000 or 11111 whatever the offset.

@@ -33,8 +33,8 @@ Every figure below comes from `signoff sim signoff/spancal_ref.toml BENCH --corn
 | Supply current after calibration | at most 40 uA | 31.3 uA | tt | calibrate | schematic with logic |
 | TC, box, -40 to 100 C | at most 35 ppm/C | 10.5 to 12.5 ppm/C | tt | tempco | schematic |
 | TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | schematic |
-| VREF sigma after calibration (30 samples) | at most 4 mV | MM_SIGMA30 mV | tt | mismatch | schematic |
-| VREF sigma before calibration (30 samples) | printed | MM_UNCAL30 mV | tt | mismatch | schematic |
+| VREF sigma after calibration (30 samples) | at most 4 mV | 3.05 mV | tt | mismatch | schematic |
+| VREF sigma before calibration (30 samples) | printed | 6.61 mV | tt | mismatch | schematic |
 | PSRR at 10 kHz | at least 45 dB | 51.5 to 54.6 dB | ss_cold | psrr | schematic |
 | Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.26 to 0.30 mV | ff_hot | ripple | schematic |
 | Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | noise | schematic |
