@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Op-amp offset shares"""
 import argparse
-import glob
 import math
 import os
 import re
@@ -275,74 +274,11 @@ def shares(folder, vdd, shift_mv, raise_pct):
     print(figure_line("coverage_sigma", coverage))
 
 
-def sample_balance(log_path):
-    """Fractional balance and input step of one mismatch sample's code table."""
-    vref = np.full((3, CODES), np.nan)
-    diff = np.full((3, CODES), np.nan)
-    with open(log_path) as handle:
-        for line in handle:
-            if not line.startswith("point "):
-                continue
-            fields = line.split()
-            if len(fields) != 5:
-                raise ValueError(f"{log_path}: garbled line '{line.strip()}'")
-            run, code = int(float(fields[1])), int(float(fields[2]))
-            vref[run, code] = float(fields[3])
-            diff[run, code] = float(fields[4])
-    if not np.all(np.isfinite(vref[:2])) or not np.all(np.isfinite(diff[0])):
-        raise ValueError(f"{log_path}: the code table has missing points")
-    codes = np.arange(CODES)
-    centre = balance(vref[0], vref[1], codes)
-    return centre, abs(diff[0, -1] - diff[0, 0]) / (CODES - 1)
-
-
-def sample_code(log_path):
-    with open(log_path) as handle:
-        match = re.search(r"^code = (\S+)$", handle.read(), re.M)
-    if not match:
-        raise ValueError(f"{log_path}: no code figure")
-    return int(float(match.group(1)))
-
-
-def spread(folder):
-    """Code spread of a mismatch sample set, as searched and as fractional balances."""
-    samples = sorted(glob.glob(os.path.join(folder, "*_sample_*")),
-                     key=lambda path: int(path.rsplit("_", 1)[1]))
-    if len(samples) < 3:
-        raise SystemExit(f"offset_shares: fewer than three samples in {folder}")
-    centres, steps, codes = [], [], []
-    for sample in samples:
-        centre, step = sample_balance(os.path.join(sample, "mismatch_table.log"))
-        centres.append(centre)
-        steps.append(step)
-        codes.append(sample_code(os.path.join(sample, "command.log")))
-        print(f"offset_shares: {os.path.basename(sample)}: code {codes[-1]:2d}, "
-              f"balance {centre:6.2f}", flush=True)
-    centres = np.array(centres)
-    step_in = float(np.mean(steps))
-    sigma = float(np.std(centres, ddof=1))
-    ends = int(np.sum((np.array(codes) == 0) | (np.array(codes) == CODES - 1)))
-    print(figure_line("samples", len(samples)))
-    print(figure_line("code_sigma_steps", float(np.std(codes, ddof=1))))
-    print(figure_line("balance_mean", float(np.mean(centres))))
-    print(figure_line("balance_sigma_steps", sigma))
-    print(figure_line("balance_sigma_mv", sigma * step_in * 1e3))
-    print(figure_line("coverage_sigma", HALF_RANGE / sigma))
-    print(figure_line("codes_at_range_ends", ends))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", nargs="?", default="shares", choices=["shares", "spread"])
-    parser.add_argument("folder", nargs="?", help="mismatch run folder for spread")
     parser.add_argument("--shift-mv", type=float, default=1.0, help="threshold shift of each MOS")
     parser.add_argument("--raise-pct", type=float, default=1.0, help="resistance raise of each body and head")
     args = parser.parse_args()
-    if args.mode == "spread":
-        if not args.folder:
-            raise SystemExit("offset_shares: spread needs the mismatch run folder")
-        spread(args.folder)
-        return
     folder = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "offset"))
     os.makedirs(folder, exist_ok=True)
     shares(folder, float(os.environ.get("SIGNOFF_VDD", "1.8")), args.shift_mv, args.raise_pct)

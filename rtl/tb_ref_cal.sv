@@ -167,8 +167,7 @@ module tb_ref_cal;
     always @(posedge clk) begin
         #1;
         if (rules_on && !$isunknown(outputs) && !$isunknown(previous_code)) begin
-            if (rst_n === 1'b0 && (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1
-                                   || swap || strobe || half || done))
+            if (rst_n === 1'b0 && !at_wait_values())
                 fail("outputs differ from their reset values while rst_n is low");
             if (strobe && !(swap && !sample))
                 fail("strobe outside state 1 or with the sample switch closed");
@@ -237,6 +236,23 @@ module tb_ref_cal;
         repeat (clocks) @(posedge clk);
         #113 rst_n = 1'b1;
         release_cycle = cycle;
+    endtask
+
+    // true when every output has its value of reset and the wait
+    function automatic bit at_wait_values();
+        return code === RESET_CODE && sample === 1'b1 && track === 1'b1 && swap === 1'b0
+            && strobe === 1'b0 && half === 1'b0 && done === 1'b0;
+    endfunction
+
+    // start a calibration from reset and return once it has strobed the given number of times
+    task automatic run_until_strobes(input real case_offset, input int strobes);
+        offset       = case_offset;
+        ready        = 1'b0;
+        strobe_count = 0;
+        assert_reset(4);
+        raise_ready(5);
+        for (int count = 0; count < DONE_TIMEOUT && strobe_count < strobes; count++)
+            @(posedge clk);
     endtask
 
     task automatic raise_ready(input int clocks);
@@ -341,18 +357,11 @@ module tb_ref_cal;
         check_result("ready_first", -2.7);
 
         $display("tb_ref_cal: rst_n pulse during the search");
-        offset       = 5.4;
-        ready        = 1'b0;
-        strobe_count = 0;
-        assert_reset(4);
-        raise_ready(5);
-        for (int count = 0; count < DONE_TIMEOUT && strobe_count < 3; count++)
-            @(posedge clk);
+        run_until_strobes(5.4, 3);
         repeat (4) @(posedge clk);
         #90 rst_n = 1'b0;
         #10;
-        if (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
-            || half !== 1'b0 || done !== 1'b0)
+        if (!at_wait_values())
             fail("reset_pulse: outputs not at reset values while rst_n is low");
         #120 rst_n = 1'b1;
         release_cycle = cycle;
@@ -373,19 +382,12 @@ module tb_ref_cal;
         check_result("reset_after_done", -8.6);
 
         $display("tb_ref_cal: ready drops during the search");
-        offset       = -11.3;
-        ready        = 1'b0;
-        strobe_count = 0;
-        assert_reset(4);
-        raise_ready(5);
-        for (int count = 0; count < DONE_TIMEOUT && strobe_count < 2; count++)
-            @(posedge clk);
+        run_until_strobes(-11.3, 2);
         repeat (6) @(posedge clk);
         #170 ready = 1'b0;
         repeat (4) @(posedge clk);
         #5;
-        if (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
-            || done !== 1'b0)
+        if (!at_wait_values())
             fail("ready_drop: not back in the wait four clocks after ready fell");
         strobes_before = strobe_count;
         raise_ready(12);
@@ -397,13 +399,7 @@ module tb_ref_cal;
         check_result("ready_drop", -11.3);
 
         $display("tb_ref_cal: ready drops with the track switch open");
-        offset       = 7.9;
-        ready        = 1'b0;
-        strobe_count = 0;
-        assert_reset(4);
-        raise_ready(5);
-        for (int count = 0; count < DONE_TIMEOUT && strobe_count < 2; count++)
-            @(posedge clk);
+        run_until_strobes(7.9, 2);
         @(posedge swap);
         strobes_before = strobe_count;
 
@@ -416,8 +412,7 @@ module tb_ref_cal;
             fail("ready_drop_isolate: track not open in state 1 when the restart takes effect");
         @(posedge clk);
         #5;
-        if (code !== RESET_CODE || sample !== 1'b1 || track !== 1'b1 || swap !== 1'b0 || strobe !== 1'b0
-            || done !== 1'b0)
+        if (!at_wait_values())
             fail("ready_drop_isolate: switches not back to tracking at the restart");
         raise_ready(12);
         if (strobe_count != strobes_before)

@@ -1,7 +1,5 @@
 """Offset share tests"""
 
-import contextlib
-import io
 import os
 import shutil
 import sys
@@ -13,8 +11,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "records"))
 import offset_shares  # noqa: E402
-
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 # subckts in the kit's own form, with round numbers
 LVT_BODY = """.subckt  sky130_fd_pr__pfet_01v8_lvt  d g s b  mult=1
@@ -38,12 +34,6 @@ CONSTANTS = {"sw_mm_vth0_p": 1e-2, "sw_mm_vth0_n": 4e-3, "sw_mm_head": 6e-2, "sw
 
 def say(text):
     print("  " + text, file=sys.stderr, flush=True)
-
-
-def quiet(call, *args):
-    with contextlib.redirect_stdout(io.StringIO()) as out:
-        call(*args)
-    return out.getvalue()
 
 
 class Balance(unittest.TestCase):
@@ -111,59 +101,6 @@ class Groups(unittest.TestCase):
                             ("msl2", "swap_switches"), ("r2d", "second_stage"), ("m2", "second_stage"),
                             ("mt", "tail_and_bias"), ("msink4a", "trim_dac"), ("cw1", "other")):
             self.assertEqual(offset_shares.group_of(name), group, name)
-
-
-class Spread(unittest.TestCase):
-    def test_table(self):
-        centre, step = offset_shares.sample_balance(os.path.join(CASES, "offset_table_good.txt"))
-        say(f"sample table: balance {centre:.4f}, input step {step * 1e3:.4f} mV")
-        self.assertAlmostEqual(centre, 12.25, places=6)
-        self.assertAlmostEqual(step, 0.25e-3, places=9)
-
-    def test_bad_tables_fail(self):
-        for name in ("offset_table_garbled.txt", "offset_table_short.txt"):
-            with self.assertRaises(ValueError, msg=name):
-                offset_shares.sample_balance(os.path.join(CASES, name))
-        with self.assertRaises(OSError):
-            offset_shares.sample_balance(os.path.join(CASES, "offset_table_missing.txt"))
-
-    def make_samples(self, codes, centres):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        table = np.arange(32)
-        for number, (code, centre) in enumerate(zip(codes, centres), 1):
-            sample = os.path.join(folder, f"tt_sample_{number}")
-            os.makedirs(sample)
-            with open(os.path.join(sample, "mismatch_table.log"), "w") as handle:
-                for run, sign in ((0, 1), (1, -1), (2, 1)):
-                    for c in table:
-                        handle.write(f"point {run} {c} {0.6 + sign * (c - centre) * 1.5e-3:.9e} "
-                                     f"{-0.25e-3 * c:.9e}\n")
-            with open(os.path.join(sample, "command.log"), "w") as handle:
-                handle.write(f"dcsearch: running mismatch_table\ncode = {code}\n")
-        return folder
-
-    def test_codes_and_ends(self):
-        for codes, centres in (((10, 14, 31), (10.2, 14.6, 33.0)), ((31, 14, 10), (33.0, 14.6, 10.2)),
-                               ((0, 12, 12, 31), (-2.5, 12.4, 12.9, 31.2))):
-            text = quiet(offset_shares.spread, self.make_samples(codes, centres))
-            figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-            say(f"codes {codes}: balance sigma {figures['balance_sigma_steps']} steps")
-            self.assertAlmostEqual(float(figures["code_sigma_steps"]), np.std(codes, ddof=1), places=4)
-            self.assertAlmostEqual(float(figures["balance_sigma_steps"]), np.std(centres, ddof=1), places=4)
-            self.assertAlmostEqual(float(figures["balance_sigma_mv"]), np.std(centres, ddof=1) * 0.25, places=4)
-            self.assertEqual(int(figures["codes_at_range_ends"]), sum(c in (0, 31) for c in codes))
-
-    def test_missing_code_fails(self):
-        folder = self.make_samples((10, 12, 14), (10.0, 12.0, 14.0))
-        with open(os.path.join(folder, "tt_sample_2", "command.log"), "w") as handle:
-            handle.write("dcsearch: running mismatch_table\n")
-        with self.assertRaises(ValueError):
-            quiet(offset_shares.spread, folder)
-
-    def test_too_few_samples_fail(self):
-        with self.assertRaises(SystemExit):
-            quiet(offset_shares.spread, self.make_samples((10, 12), (10.0, 12.0)))
 
 
 if __name__ == "__main__":
