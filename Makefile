@@ -3,9 +3,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard design/*.net)))
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic sim test unit signoff mismatch-long clean FORCE
+.PHONY: all netlists logic layout sim test unit signoff mismatch-long clean FORCE
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -24,6 +24,16 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem --rcfile xschemrc $(XSCHEM_FLAGS) -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@ || { echo "netlist $@ is empty"; exit 1; }
+
+# drawn core, from its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ref_core.gds
+
+build/layout/ref_core.gds: layout/ref_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ref_core.tcl > build/layout/ref_core.log 2>&1 || { tail -20 build/layout/ref_core.log; exit 1; }
+	@test -s $@ || { echo "layout $@ was not written"; tail -20 build/layout/ref_core.log; exit 1; }
 
 # Icarus image of the calibration logic for d_cosim, which loads ivlng.vpi and
 # libvvp.so from ngspice's own library folder

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from spancal.measure import box_tc_ppm, figure_line, read_wrdata, sar_search, sweep_spread  # noqa: E402
+from spancal.netlist import PFET, input_device, resistor_chain  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
@@ -18,7 +19,6 @@ MID_CODE = 0b10000
 R2B_UNITS = 23
 SEARCH_TEMP = 27
 SWEEP_SPREAD = 20e-6
-INPUT_DEVICE = "@m.xdut.xcore.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
 # The loop multiplies the op-amp input by about 13, so the default tolerances
 # leave VREF uncertain by about 1 mV and let DC sweeps jump between nearby
@@ -70,6 +70,25 @@ SHIFT = """\
 let shifted = {device} + {shift}
 alter {device} = $&shifted
 """
+
+
+def netlist_text():
+    """The netlist that signoff simulates, schematic or extracted."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SystemExit("dcsearch: SIGNOFF_NETLIST must be set")
+    with open(netlist) as handle:
+        return handle.read()
+
+
+def shift_lines(shift):
+    """Alter lines that move the threshold of input device MP1, in every piece of it."""
+    try:
+        devices = input_device(netlist_text())
+    except ValueError as error:
+        raise SystemExit(f"dcsearch: {error}") from None
+    return "".join(SHIFT.format(device=f"@m.xdut.xcore.{device}.m{PFET}[delvto]", shift=shift)
+                   for device in devices)
 
 
 def set_code(code, vdd):
@@ -142,11 +161,18 @@ def code_table(folder, name, vdd, shift_text="", temp=None):
     return parse_table(run_deck(folder, name, text))
 
 
+# The DC tolerances stalled the transient of two extracted samples (timestep
+# too small at a strobe). The transient runs at the tolerances of the other
+# transient benches, after the operating point has been checked at the tight ones.
+TRAN_OPTIONS = "option reltol=1e-4 abstol=1e-12 vntol=1e-6"
+
+
 def comparator_control(vdd, code):
     """Return the transient that finds the hold steps and the comparator's threshold."""
     lines = [".control", "set num_threads=1", set_code(code, vdd), "op", "let vr = v(vref)",
              'echo "check $&vr"',
              "save v(vref) v(xdut.held) v(xdut.tracked) v(cmp)",
+             TRAN_OPTIONS,
              "tran 5n 102u 0 20n",
              "wrdata comparator.txt v(vref) v(xdut.held) v(xdut.tracked) v(cmp)",
              ".endc", ".end", ""]
@@ -161,13 +187,21 @@ def comparator_control(vdd, code):
 # runs parse the same devices and draw the same mismatch.
 STROBES = 48
 FIRST_STROBE = 7e-6
+# VREF still settles from the swap and the ramp's start during the first two
+# strobes, so the flip is looked for from the third on.
+SETTLE_STROBES = 2
 STROBE_PERIOD = 2e-6
 ISOLATE = 0.5e-6
 SAMPLE_OPENS = 4e-6
 SAMPLE = "pwl(0 {vdd} 4u {vdd} 4.001u 0)"
 SWAP = "pwl(0 0 4.5u 0 4.501u {vdd})"
 STROBE = "pulse(0 {vdd} 7u 1n 1n 0.5u 2u 48)"
-INJECT = "iinj 0 vref pwl(0 0 5.5u 0 5.501u -100n 101.5u 100n)\n"
+# The ramp of +/-150 nA moves VREF by about +/-18 mV, so that the first strobe
+# looked at sees tracked below held even where state 1 sits a step above
+# state 0 and the comparator's threshold is 3 sigma (about 9 mV) negative.
+# With +/-100 nA and every strobe looked at, 6 of 30 samples of the
+# extracted core began above the flip.
+INJECT = "iinj 0 vref pwl(0 0 5.5u 0 5.501u -150n 101.5u 150n)\n"
 
 
 def track_source(vdd):
@@ -194,7 +228,7 @@ def comparator_figures(folder, vdd):
     time = wave["time"]
     hold_step = float(np.interp(SAMPLE_OPENS + 0.4e-6, time, wave["held"])
                       - np.interp(SAMPLE_OPENS - 10e-9, time, wave["vref"]))
-    strobes = FIRST_STROBE + STROBE_PERIOD * np.arange(STROBES)
+    strobes = FIRST_STROBE + STROBE_PERIOD * np.arange(SETTLE_STROBES, STROBES)
     before = np.interp(strobes - 10e-9, time, wave["tracked"] - wave["held"])
     track_steps = (np.interp(strobes - 10e-9, time, wave["tracked"])
                    - np.interp(strobes - ISOLATE - 10e-9, time, wave["vref"]))
@@ -234,7 +268,7 @@ def tempco(folder, vdd, shift_mv):
     """Search at 27 C with the corner's process, supply and passives, then sweep -40 to 100 C with the code held."""
     results = {}
     for label, shift in (("matched", 0.0), ("plus", shift_mv * 1e-3), ("minus", -shift_mv * 1e-3)):
-        shift_text = SHIFT.format(device=INPUT_DEVICE, shift=shift) if shift else ""
+        shift_text = shift_lines(shift) if shift else ""
         vref, diff = code_table(folder, f"table_{label}", vdd, shift_text, temp=SEARCH_TEMP)
         code = search(vref)
         text = (f"DC temperature sweep {label}\n" + DUT.format(**paths()) +
@@ -299,10 +333,16 @@ def tap_ratio(folder, vdd, raise_ppm):
     vref, diff = code_table(folder, "table_matched", vdd)
     code = search(vref)
     step, step_in, gain = trim_figures(vref, diff)
+    try:
+        segments = resistor_chain(netlist_text(), "tapb", "vss", "xr2bb")
+    except ValueError as error:
+        raise SystemExit(f"dcsearch: {error}") from None
+    if len(segments) != R2B_UNITS:
+        raise SystemExit(f"dcsearch: R2b has {len(segments)} segments, not {R2B_UNITS}")
     lines = []
-    for segment in range(1, R2B_UNITS + 1):
+    for segment in segments:
         for part in ("rhead", "rbody"):
-            device = f"@r.xdut.xcore.xr2bb_{segment}.{part}[resistance]"
+            device = f"@r.xdut.xcore.{segment}.{part}[resistance]"
             lines.append(f"let raised = {device} * (1 + {raise_ppm}e-6)")
             lines.append(f"alter {device} = $&raised")
     lines += ["op", "let vb = v(xdut.xcore.vb)", "let tap = v(xdut.xcore.tapb)",

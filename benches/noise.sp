@@ -43,22 +43,9 @@ noise v(vref) vsup dec 20 100 1meg 1
 setplot noise1
 
 * sum the pair and the tap resistors in power
-let power_total = onoise_spectrum^2
-let power_pair = onoise.m.xdut.xcore.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt^2
-let power_pair = power_pair + onoise.m.xdut.xcore.xa.xmp2.msky130_fd_pr__pfet_01v8_lvt^2
-let power_taps = 0 * power_total
-foreach unit 1 2 3 4 5
-  let above = onoise_r.xdut.xcore.xr2aa_{$unit}.rbody^2 + onoise_r.xdut.xcore.xr2aa_{$unit}.rhead^2
-  let power_taps = power_taps + above
-  let above = onoise_r.xdut.xcore.xr2ab_{$unit}.rbody^2 + onoise_r.xdut.xcore.xr2ab_{$unit}.rhead^2
-  let power_taps = power_taps + above
-end
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  let below = onoise_r.xdut.xcore.xr2ba_{$unit}.rbody^2 + onoise_r.xdut.xcore.xr2ba_{$unit}.rhead^2
-  let power_taps = power_taps + below
-  let below = onoise_r.xdut.xcore.xr2bb_{$unit}.rbody^2 + onoise_r.xdut.xcore.xr2bb_{$unit}.rhead^2
-  let power_taps = power_taps + below
-end
+* benches/noise.py writes the terms of the netlist's own devices in place of
+* the next line, because an extracted core names its devices otherwise.
+* device terms
 
 * find the points either side of 10 kHz
 let target = 1e4

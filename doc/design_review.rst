@@ -84,13 +84,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The Miller capacitor couples supply ripple from the gate line into the second stage's input, and the first stage can absorb that current only through an input error. PSRR at 10 kHz would then be near 20 dB.
      - A MIM capacitor CX of the same size as CC from vdd to the load mirror's common gate, so the mirror returns the same current.
      - psrr bench at every corner.
-     - Made with signoff sim. With CX 6 % larger than CC, PSRR at 10 kHz is 51.5 to 54.6 dB at the three corners and at least 47.3 dB at the crossings. In trial runs at ten corners, CX of 1.025 and 1.075 times CC gave worst cases of 43.7 and 47.2 dB (doc/failures.md).
+     - Made with signoff sim. With CX 6 % larger than CC, PSRR at 10 kHz was 51.5 to 54.6 dB at the three corners and at least 47.3 dB at the crossings on the schematics. In trial runs at ten corners, CX of 1.025 and 1.075 times CC gave worst cases of 43.7 and 47.2 dB (doc/failures.md). On the extracted core, signoff run gives 50.1 to 56.3 dB at the three corners and the crossings at least 45.9 dB (fs, 1.62 V, 100 C). A sweep of the CX unit on the extracted core kept 23.7 um (doc/crossings.md).
    * - DR13
      - moderate
      - With matched devices the tempco search ends near code 16, where a drift of the trim current cancels. A three-sigma op-amp offset (2.2 mV at the input) needs about 20 net units, and the DAC cells have little headroom at ss_cold.
      - tempco repeats the search and the sweep with one input device's threshold shifted by +2.2 mV and by -2.2 mV, and tc_ppm is the worst of the three. The DAC cells are checked with s1 and s2 at 1.42 V in the trimdac bench.
      - tempco at every corner, trimdac bench.
-     - Made with signoff sim. The worst TC over the three searches is 12.5 ppm/C (tt), and 15.6 ppm/C at the crossings (fs, 1.62 V). At tt the matched search gives 10.1 ppm/C and the shifted ones 12.5 and 8.9 ppm/C. The trimdac bench keeps the full-scale current within 0.63 % with s1 and s2 at 1.42 V at tt.
+     - Made with signoff sim, and again with signoff run on the extracted core, where the shifted device is every finger of MP1. The worst TC over the three searches is 12.5 ppm/C (tt) on both, and 15.3 ppm/C at the crossings on the extracted core (fs, 1.62 V), against 15.6 ppm/C on the schematics. At tt the matched search gives 10.1 ppm/C and the shifted ones 12.5 and 8.9 ppm/C. The trimdac bench keeps the full-scale current within 0.63 % with s1 and s2 at 1.42 V at tt.
    * - DR14
      - serious (measured)
      - The comparator's second input was the VREF node, and its tail, parked at vss between strobes with the pair's well on it, kicked both inputs at every strobe. The kick divided against the load on VREF, so at tt the calibrated code was 19, 15, 12 and 4 with 1.5, 2, 2.5 and about 9 pF, and VREF 0.615, 0.603, 0.594 and 0.570 V.
@@ -102,7 +102,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The budget gave the tap ratio 0.7 mV, but the PDK draws each res_high_po body with 2.06 % / sqrt(W L), so R2a of 456 um2 and R2b of 2,080 um2 a side cost about 2 mV at VREF, and R1 and R3 another 0.9 mV. The row was met (2.94 mV over 30 samples), with the resistors as its largest term.
      - The resistors are restated in units of W = 5.73 um, L = 145 um (831 um2, about 8.16 kOhm): R1 and each R2a of 5 units (4,150 um2), each R2b of 23 units (19,100 um2, k = 23/28 = 0.821) and R3 of 15 units. The calibrated VREF is centred by the unit's length.
      - mismatch bench (30 samples in CI) and the 200-sample record, tapratio.
-     - Made. The 200-sample record (doc/mismatch.md) gives a sigma of 3.04 mV after calibration and a mean of 599.87 mV, and the first 30 samples, which CI runs, 3.05 mV. tapratio at tt gives k = 0.8216.
+     - Made. The 200-sample record (doc/mismatch.md) gives a sigma of 3.04 mV after calibration and a mean of 599.87 mV, and its first 30 samples 3.05 mV. On the extracted core the 30 samples that CI runs give 2.23 mV (6.18 mV before calibration), with the comparator's threshold at 3.53 mV sigma. tapratio at tt gives k = 0.8216.
    * - DR16
      - serious
      - A model with code and temperature as parameters cannot be driven by ref_cal in d_cosim, and without a swap input both states give the same VREF, so a calibration on the model would end at 00000 or 11111 whatever the offset.
@@ -126,4 +126,4 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - Unit resistor segments that differ from the schematic's lengths fail LVS, because netgen merges series resistors only at equal width and compares length to 1 %.
      - The schematic is restated in whole units of one segment before drawing, so k becomes a ratio of integers (23 : 5).
      - lvs of ref_core in its configuration of kind analog.
-     - The schematic is restated (design/ref_core.net). The layout and its LVS are not built yet and stay on the pending list.
+     - Made with signoff run signoff/ref_core.toml. The drawn core (layout/ref_core.tcl) matches the restated schematic in LVS, DRC is clean in Magic and KLayout, and the planted fault tests/faults/q2_unwired.patch, which leaves one Q2's emitter unwired, fails LVS as it must. The core's TC alone is 7.8 to 12.9 ppm/C over the three corners.

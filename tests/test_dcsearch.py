@@ -25,7 +25,7 @@ def table(balance, step=STEP):
 
 
 def write_comparator(folder, flip, vdd=1.8, held=0.6, first=-10e-3, last=10e-3, hold_step=0.0,
-                     track_step=0.0):
+                     track_step=0.0, first_high=False):
     """Write a comparator run whose decisions turn high at strobe index flip."""
     time = np.arange(0, 102e-6, 10e-9)
     ramp = np.where(time < 5.5e-6, 0.0, np.interp(time, [5.5e-6, 101.5e-6], [first, last]))
@@ -42,6 +42,8 @@ def write_comparator(folder, flip, vdd=1.8, held=0.6, first=-10e-3, last=10e-3, 
     cmp = np.zeros_like(time)
     if flip is not None:
         cmp[time >= strobes[flip] + 5e-9] = vdd
+    if first_high:
+        cmp[(time >= strobes[0] + 5e-9) & (time < strobes[1] + 5e-9)] = vdd
     with open(os.path.join(folder, "comparator.txt"), "w") as handle:
         for row in zip(time, vref, time, held_wave, time, tracked, time, cmp):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
@@ -122,6 +124,21 @@ class ComparatorFigures(unittest.TestCase):
 
             # the threshold is read on the capacitors, so it carries the track step
             self.assertAlmostEqual(threshold - shifted, 1.0e-3, places=9)
+
+    def test_settling_strobes_are_skipped(self):
+        print("  a high first decision while VREF settles is ignored", file=sys.stderr)
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=30)
+            _, _, clean = dcsearch.comparator_figures(folder, 1.8)
+            write_comparator(folder, flip=30, first_high=True)
+            _, _, threshold = dcsearch.comparator_figures(folder, 1.8)
+            self.assertEqual(threshold, clean)
+
+    def test_flip_inside_settling_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_comparator(folder, flip=1)
+            with self.assertRaises(SystemExit):
+                dcsearch.comparator_figures(folder, 1.8)
 
     def test_early_flip_gives_negative_threshold(self):
         with tempfile.TemporaryDirectory() as folder:

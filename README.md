@@ -22,42 +22,62 @@ The plot shows one power-up at tt from the calibrate testbench: VREF rises at th
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/spancal_ref.toml BENCH --corner CORNER` at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives), on the schematics of the six leaves, with the logic in d_cosim where the row says so. CI runs the same benches through `signoff run`. No block is drawn or extracted yet, and no figure comes from a model.
+Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run that CI makes, at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives), unless the row names another run. In that run ref_core, with the op-amp inside, is the drawn core extracted with its wiring capacitance (build/layout/ref_core.gds), and the other four leaves are schematics, with the logic in d_cosim where the row says so. No figure comes from a model.
 
 | Row | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
-| VREF after calibration, typical | 0.594 to 0.606 V | 0.5993 V | tt | calibrate | schematic with logic |
-| VREF after calibration, 1 pF and 5 pF on VREF | 0.594 to 0.606 V | 0.5993 V, code 01111 at both | tt | calibrate | schematic with logic |
-| VREF after calibration, every corner | 0.588 to 0.612 V | 0.5981 to 0.6010 V | ff_hot, ss_cold | calibrate | schematic with logic |
-| Calibration done and VREF within 1 % | at most 120 us | 95.3 to 105.8 us | ss_cold | calibrate | schematic with logic |
-| Supply current after calibration | at most 40 uA | 31.3 uA | tt | calibrate | schematic with logic |
-| TC, box, -40 to 100 C | at most 35 ppm/C | 10.5 to 12.5 ppm/C | tt | tempco | schematic |
-| TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | schematic |
-| VREF sigma after calibration (30 samples) | at most 4 mV | 3.05 mV | tt | mismatch | schematic |
-| VREF sigma before calibration (30 samples) | printed | 6.61 mV | tt | mismatch | schematic |
-| PSRR at 10 kHz | at least 45 dB | 51.5 to 54.6 dB | ss_cold | psrr | schematic |
-| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.26 to 0.30 mV | ff_hot | ripple | schematic |
-| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | noise | schematic |
-| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 53.0 to 56.9 deg | ss_cold | stability | schematic |
-| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 53.0 to 57.0 deg | ss_cold | stability | schematic |
-| Loop gain at 10 Hz, both states | at least 10 | 56 to 87 | ff_hot | stability | schematic |
-| Start-up from a 10 us ramp | at most 40 us | 20.8 to 29.6 us | ss_cold | startup | schematic |
-| Start-up from a 1 ms ramp | at most 1040 us | 599 to 879 us | ss_cold | startup | schematic |
-| Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | schematic |
+| VREF after calibration, typical | 0.594 to 0.606 V | 0.5993 V | tt | calibrate | extracted core with logic |
+| VREF after calibration, 1 pF and 5 pF on VREF | 0.594 to 0.606 V | 0.5993 V, code 01111 at both | tt | calibrate | extracted core with logic |
+| VREF after calibration, every corner | 0.588 to 0.612 V | 0.5982 to 0.6011 V | ff_hot, ss_cold | calibrate | extracted core with logic |
+| Calibration done and VREF within 1 % | at most 120 us | 95.3 to 105.8 us | ss_cold | calibrate | extracted core with logic |
+| Supply current after calibration | at most 40 uA | 31.3 uA | tt | calibrate | extracted core with logic |
+| TC, box, -40 to 100 C | at most 35 ppm/C | 10.4 to 12.5 ppm/C | tt | tempco | extracted core |
+| TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | extracted core |
+| VREF sigma after calibration (30 samples) | at most 4 mV | 2.23 mV | tt | mismatch | extracted core |
+| VREF sigma before calibration (30 samples) | printed | 6.18 mV | tt | mismatch | extracted core |
+| PSRR at 10 kHz | at least 45 dB | 50.1 to 56.3 dB | ss_cold | psrr | extracted core |
+| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.71 to 0.88 mV | ff_hot | ripple | extracted core |
+| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | noise | extracted core |
+| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 52.5 to 56.9 deg | ss_cold | stability | extracted core |
+| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 52.4 to 56.9 deg | ss_cold | stability | extracted core |
+| Loop gain at 10 Hz, both states | at least 10 | 56 to 87 | ff_hot | stability | extracted core |
+| Start-up from a 10 us ramp | at most 40 us | 21.4 to 30.8 us | ss_cold | startup | extracted core |
+| Start-up from a 1 ms ramp | at most 1040 us | 598 to 878 us | ss_cold | startup | extracted core |
+| Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | extracted core |
 | Model against transistors | at most 1.5 mV | not built | | model | |
 | Logic bench failures | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset | 0 | 0 | | logic | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.2 ns | | flow | routed layout |
 | Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.099 ns | | flow | routed layout |
 | Violations after detailed routing | 0 | 0 | | flow | routed layout |
+| TC of ref_core alone, trim sources open (`signoff run signoff/ref_core.toml`) | at most 35 ppm/C | 7.8 to 12.9 ppm/C | ff_hot | core_tc | extracted core |
+| DRC (Magic and KLayout) and LVS of ref_core (`signoff run signoff/ref_core.toml`) | clean | clean | | drc, lvs | drawn core |
 
-The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV. The same runs print the gain from op-amp offset to VREF (G = 12.9, from the trim step) and the trim step at VREF (2.87 to 3.23 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.19) and from the tap resistors (about 0.24). The loop gain row is the project's own and catches a swap switch on the wrong phase, which the planted fault in tests/faults does.
+The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). The same runs print the gain from op-amp offset to VREF (G = 12.9, from the trim step) and the trim step at VREF (2.88 to 3.22 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.18 to 0.19) and from the tap resistors (about 0.24). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. A second planted fault leaves one Q2 of the drawn core unwired, which LVS catches.
 
-The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. What is not built or not met yet stands in signoff/pending, which CI prints. The Verilog-A model, the drawn core, three of the four planted faults and the datasheet are among those items.
+Extraction moved few figures. On the schematics the same run gave PSRR at 10 kHz of 51.5 to 54.6 dB and a ripple of 0.26 to 0.30 mV. The change comes from the capacitance that the op-amp's compensation nodes and the supply tracks gained (doc/crossings.md). VREF after calibration, TC, noise, phase margin and start-up moved by under 1 mV, 0.2 ppm/C, 0.2 %, 0.6 degrees and 1.3 us.
+
+The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. The crossings were run again on the extracted core. What is not built or not met yet stands in signoff/pending, which CI prints. The Verilog-A model, two of the four planted faults and the datasheet are among those items.
+
+## Drawn core
+
+![ref_core layout](doc/layout.png)
+
+ref_core, with ref_opamp inside it, is drawn by layout/ref_core.tcl, which `make` runs in Magic to write build/layout/ref_core.gds. The script places the kit's own devices with magic::gencell and wires them. The core is 632.7 x 345.2 um (218,476 um2, from `signoff run signoff/ref_core.toml`). The plot is written by tools/plot_layout.py from that GDS.
+
+| Group | Arrangement |
+|---|---|
+| Q1, 24 Q2, Q3 | 7 x 7 array of pnp_05v5_W3p40L3p40, Q1 at the centre of the inner 5 x 5 with the 24 Q2 around it, a ring of dummies with Q3 at the middle of the top side, and a p-tap guard ring |
+| R1, R2a and R2b of both sides, R4A, R4B, R3 | one row of 90 equal bars (W 5.73 um, L 145 um) with two dummies at each end, R2 of sides A and B interleaved A B B A, R4A and R4B mirrored about the centre of R2 |
+| master, A, B, C and OUT | one row D MM A B O O A B B O A MC D, so that A, B and OUT share a centroid, with the OUT gate capacitor and its resistor above |
+| op-amp pair and load | MP1 and MP2 as A B B A halves with dummies on the tail, MN1 and MN2 likewise with dummies on vss, and a p-tap guard ring round the op-amp |
+| CC and CX | four units each in one row, same orientation |
+
+The blocks meet through a channel of metal5 tracks, one for each net, reached by metal4 risers. The ports of ref_core are labelled on metal5 at the left edge. signoff/ref_core.toml judges the drawn core alone: DRC in Magic and KLayout, LVS, extraction of capacitance, and the TC of the core by itself. spancal_ref simulates the extracted core in place of the schematic, so every row of the project's configuration is judged with it.
 
 ## Getting started
 
-The project needs these tools on PATH, as on the SKY130 design machines: `signoff`, ngspice 45, xschem, Icarus Verilog 13, Verilator, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`. The PDK must be at `$PDK_ROOT` (sky130A). The Python packages are installed by the commands below from requirements.txt (numpy and matplotlib). scipy is not used, because the measurements need only numpy.
+The project needs these tools on PATH, as on the SKY130 design machines: `signoff`, ngspice 45, xschem, Magic 8.3, Icarus Verilog 13, Verilator, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`. The PDK must be at `$PDK_ROOT` (sky130A). The Python packages are installed by the commands below from requirements.txt (numpy and matplotlib). scipy is not used, because the measurements need only numpy.
 
 To build everything and run the main job, one typical power-up with calibration, use:
 
@@ -75,7 +95,7 @@ make test
 
 It builds the netlists and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
 
-Three records run outside CI, because they take longer than CI can afford. `bash records/run_crossings.sh` runs every bench at seven more corner crossings (doc/crossings.md). `make mismatch-long` runs the mismatch bench on 200 samples at tt and prints a summary (doc/mismatch.md). `signoff sim records/offset.toml offset --corner tt` prints each op-amp device's share of the offset that the trim must cover.
+Three records run outside CI, because they take longer than CI can afford. `bash records/run_crossings.sh` runs every bench at seven more corner crossings (doc/crossings.md). `make mismatch-long` runs the mismatch bench on 200 samples at tt and prints a summary (doc/mismatch.md). `signoff sim records/offset.toml offset --corner tt --schematic` prints each op-amp device's share of the offset that the trim must cover.
 
 `signoff` is the project's sign-off tool and a tool that the project needs. Only SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
 
@@ -83,8 +103,8 @@ Three records run outside CI, because they take longer than CI can afford. `bash
 
 | Cell | View | Ports | Function |
 |---|---|---|---|
-| ref_core | xschem | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT, Q1, 24 Q2, Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
-| ref_opamp | xschem | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
+| ref_core | xschem, drawn | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT, Q1, 24 Q2, Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
+| ref_opamp | xschem, drawn inside ref_core | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
 | ref_trimdac | xschem | vdd vss gate code4 code3 code2 code1 code0 half s1 s2 | binary sink cells of 1 to 16 units and a half unit, steered by PMOS switches to s1 (bit set) or s2 |
 | ref_startup | xschem | vdd vss gate ready | pulls the gate line down until a copy of the core current trips a detector, then lets go and raises ready |
 | ref_hold | xschem | vdd vss vref sample track held tracked | two equal tracks from VREF, each a transmission gate with half-size dummies into a 2 pF MIM capacitor, drawn as a matched pair |
@@ -110,7 +130,7 @@ ref_cal holds the reset code 11111 with both hold switches closed until rst_n an
 
 At done ref_cal sets the half-weight cell, returns to state 0 with both switches open, and stops the comparator's clock. When ready drops, it returns to reset and both switches track again. The track capacitor follows VREF from reset on, so the swap never dumps an uncharged capacitor onto VREF.
 
-The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF). The offset-share record (`signoff sim records/offset.toml offset --corner tt`) puts the op-amp's flipping offset at 0.72 mV sigma at tt, 3.0 steps, so the range covers 5.1 sigma. The NMOS load mirror gives 0.32 mV of that and the input pair 0.64 mV.
+The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF). The offset-share record (`signoff sim records/offset.toml offset --corner tt --schematic`) puts the op-amp's flipping offset at 0.51 mV sigma at tt, 2.16 steps, so the range covers 7.2 sigma. The NMOS load mirror gives 0.22 mV of that and the input pair 0.46 mV.
 
 ## Layout of the repository
 
@@ -123,9 +143,10 @@ The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF
 | flow | the OpenROAD flow script and constraints for ref_cal |
 | benches | ngspice testbenches and the scripts that post-process them |
 | spancal | measurement code (box TC, settle time, peak-to-peak, loop gain and phase margin, SAR search) |
+| layout | the Magic script that draws ref_core |
 | tests | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configuration, its locked limits and the pending list |
 | records | runs outside CI: the corner crossings and the op-amp's offset shares |
 | doc | the design review table, the design failures, the corner crossings, the long mismatch record and the plot |
 
-The schematics in xschem are generated from design/*.net by `make`, which also writes the netlists into build/xschem. doc/calibrate_tt.png is generated by tools/plot_calibrate.py from the calibrate run at tt.
+The schematics in xschem are generated from design/*.net by `make`, which also writes the netlists into build/xschem and the layout into build/layout. doc/calibrate_tt.png is generated by tools/plot_calibrate.py from the calibrate run at tt, and doc/layout.png by tools/plot_layout.py from build/layout/ref_core.gds (it needs KLayout's Python module).

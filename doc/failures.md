@@ -115,3 +115,15 @@ At sf, 1.62 V, -40 C with 5 pF the calibrate post-processing stopped on a time t
 ## Loop figures stopped on the planted fault
 
 With the planted load-swap fault, the stability bench's post-processing stopped on a state whose loop gain was positive but below unity, so signoff saw no figure and could not count the fault as caught. A loop that is not above unity at 10 Hz now gets no phase margin, the state's margin row gets no value and fails, and the loop gain row reads the fault (-0.97 to -0.02 at the three corners).
+
+## Generator widths taken as totals
+
+The first mirror row drew the OUT gate capacitor CO with w = 40 and nf = 8, reading w as the total width as the schematic does. Magic's kit generator takes w per finger, so it drew 320 um, whose wells and rings overlapped the mirror row and failed DRC. Every device in layout/ref_core.tcl is now placed with w = W / nf. The second stage's 82 um over 16 fingers is 5.125 um a finger, off the 5 nm grid, so it is drawn as two halves of 5.12 and 5.13 um, which LVS merges to 82 um.
+
+## MIM capacitors larger than the kit cell
+
+CC (46 um square) and CX (47.4 um square) could not be drawn, because the kit's MIM generator stops at 30 um a side. The schematic now gives each as four units (23 um and 23.7 um square) in parallel, which keeps both areas and their ratio, and adds about 35 fF of perimeter capacitance to each. RZ (400 um) and RO (212.5 um) became eight and four series units for the same reason of drawing, with their totals unchanged.
+
+## Guard-ring contacts on every side
+
+Resistor guard rings with metal1 contacts on all four sides failed DRC at the corners (mcon spacing and metal1 width), where the generator's side strips meet. The resistor rings are contacted on two opposite sides only.

@@ -1,6 +1,6 @@
 # Mismatch record
 
-The mismatch bench was run on 200 samples at tt, outside CI, on the schematics of the present design (commit 6827f87 and later, whose DC circuit and bench are the same). You can repeat it with `make mismatch-long`, which runs
+The mismatch bench was run on 200 samples at tt, outside CI, on the schematics of the present design before ref_core was drawn (commit 6827f87 and later, whose DC circuit and bench were the same). The figures below are that record. `make mismatch-long` now simulates the extracted core, whose devices draw their mismatch in another order, so its sample N is not the schematic's sample N, and its comparator run uses the wider ramp and the settling strobes described in benches/dcsearch.py. You can repeat it with `make mismatch-long`, which runs
 
 ```
 signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples 200 -j 3 --out build/mismatch_long
