@@ -334,7 +334,7 @@ def tap_ratio(folder, vdd, raise_ppm):
     code = search(vref)
     step, step_in, gain = trim_figures(vref, diff)
     try:
-        segments = resistor_chain(netlist_text(), "tapb", "vss", "xr2bb")
+        segments = resistor_chain(netlist_text(), "tapb", "vss")
     except ValueError as error:
         raise SystemExit(f"dcsearch: {error}") from None
     if len(segments) != R2B_UNITS:

@@ -2,11 +2,12 @@
 """Output noise bench"""
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from dcsearch import run_deck  # noqa: E402
 from spancal.netlist import PFET, input_device, resistor_chain  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "noise.sp")
@@ -14,7 +15,7 @@ MARK = "* device terms\n"
 FIGURES = ("vn_10k_uv", "vn_pair_uv", "vn_taps_uv", "share_pair", "share_taps")
 
 # the tap resistors, both sides, above and below the taps
-TAP_CHAINS = (("va", "tapa", "xr2aa"), ("vb", "tapb", "xr2ab"), ("tapa", "vss", "xr2ba"), ("tapb", "vss", "xr2bb"))
+TAP_CHAINS = (("va", "tapa"), ("vb", "tapb"), ("tapa", "vss"), ("tapb", "vss"))
 
 
 def device_terms(netlist):
@@ -24,8 +25,8 @@ def device_terms(netlist):
         for device in input_device(netlist, side):
             lines.append(f"let power_pair = power_pair + onoise.m.xdut.xcore.{device}.m{PFET}^2")
     lines.append("let power_taps = 0 * power_total")
-    for start, end, prefix in TAP_CHAINS:
-        for segment in resistor_chain(netlist, start, end, prefix):
+    for start, end in TAP_CHAINS:
+        for segment in resistor_chain(netlist, start, end):
             path = f"onoise_r.xdut.xcore.{segment}"
             lines.append(f"let power_taps = power_taps + {path}.rbody^2 + {path}.rhead^2")
     return "\n".join(lines) + "\n"
@@ -51,18 +52,7 @@ def main():
         sys.exit(f"noise: {error}")
     title, body = deck.split("\n", 1)
     body = body.replace("$ROOT", ROOT).replace(MARK, terms)
-    text = f"{title}\n.include {header}\n.include {netlist_path}\n{body}"
-    path = os.path.join(folder, "noise_run.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-
-    print("noise: running noise_run.sp", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "noise_run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*(error|Error)", log, re.M):
-        sys.exit("noise: ngspice failed, see noise_run.log")
+    log = run_deck(folder, "noise_run", f"{title}\n.include {header}\n.include {netlist_path}\n{body}")
 
     # pass on the deck's figures, every one of them
     for name in FIGURES:

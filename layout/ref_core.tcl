@@ -1163,7 +1163,6 @@ proc draw_core {} {
     set res_at {0 0}
     set channel_y 166
     set nets {vss vdd va vb vc ve2 tapa tapb vref gate drive swap s1 s2}
-    set pitch 3.4
     set track [dict create]
     set y $channel_y
     foreach net $nets {

@@ -68,22 +68,15 @@ def input_device(text, side=1):
     return found
 
 
-def resistor_chain(text, start, end, prefix):
+def resistor_chain(text, start, end):
     """Paths to the unit resistors in series from net start to net end.
 
-    In the schematic they are named prefix_1 to prefix_n. In an extracted core
-    the inner nets are anonymous, so the chain is walked from start through
-    nets that join exactly two resistors until it reaches end. The extraction
-    names the kit's fixed-width resistors, which wrap the generic one as x0.
+    The chain is walked from start through nets that join exactly two
+    resistors until it reaches end, which serves the schematic and the
+    extracted core alike (its inner nets are anonymous). The extraction names
+    the kit's fixed-width resistors, which wrap the generic one as x0.
     """
-    devices, hierarchical = core_devices(text)
-    if hierarchical:
-        chain = sorted((name for name, _, _ in devices if re.fullmatch(rf"{prefix}_\d+", name)),
-                       key=lambda name: int(name.rsplit("_", 1)[1]))
-        if not chain:
-            raise ValueError(f"netlist: no resistors named {prefix}_N")
-        return chain
-
+    devices, _ = core_devices(text)
     resistors = [(name, nets[:2]) for name, nets, model in devices if model.startswith(RESISTOR)]
     models = {name: model for name, _, model in devices}
     touching = {}

@@ -42,21 +42,21 @@ class InputDevice(unittest.TestCase):
 
 
 class ResistorChain(unittest.TestCase):
-    def test_schematic_in_numeric_order(self):
+    def test_schematic_walked_in_series_order(self):
         print("netlist: R2b chain in the schematic")
-        self.assertEqual(resistor_chain(case("netlist_schematic.spice"), "tapb", "vss", "xr2bb"),
+        self.assertEqual(resistor_chain(case("netlist_schematic.spice"), "tapb", "vss"),
                          ["xr2bb_1", "xr2bb_2"])
 
     def test_extracted_walk_takes_the_branch_to_the_end(self):
         print("netlist: R2b chain walked in the extracted core")
-        self.assertEqual(resistor_chain(case("netlist_extracted.spice"), "tapb", "vss", "xr2bb"),
+        self.assertEqual(resistor_chain(case("netlist_extracted.spice"), "tapb", "vss"),
                          ["x6.x0", "x3.x0"])
-        self.assertEqual(resistor_chain(case("netlist_extracted.spice"), "tapb", "vb", "xr2ab"),
+        self.assertEqual(resistor_chain(case("netlist_extracted.spice"), "tapb", "vb"),
                          ["x5.x0", "x4.x0"])
 
     def test_no_chain_fails(self):
         with self.assertRaises(ValueError):
-            resistor_chain(case("netlist_extracted.spice"), "tapb", "vdd", "xr2bb")
+            resistor_chain(case("netlist_extracted.spice"), "tapb", "vdd")
 
 
 if __name__ == "__main__":

@@ -127,3 +127,11 @@ CC (46 um square) and CX (47.4 um square) could not be drawn, because the kit's 
 ## Guard-ring contacts on every side
 
 Resistor guard rings with metal1 contacts on all four sides failed DRC at the corners (mcon spacing and metal1 width), where the generator's side strips meet. The resistor rings are contacted on two opposite sides only.
+
+## Comparator run on the extracted core
+
+With ref_core extracted, 6 of the 30 mismatch samples that CI runs stopped on a comparator run whose decisions had no single flip. The device mismatch is drawn per extracted finger, so these are other samples than the schematic's. In them VREF was still settling from the swap and from the start of the current ramp at the first strobe, and the ramp of +/-100 nA did not reach below the comparator's threshold where that threshold was about 3 sigma negative. The ramp is now +/-150 nA and the flip is looked for from the third strobe on. Two samples then stalled in the transient (timestep too small at a strobe) at the tight tolerances of the DC decks, so the transient runs at those of the other transient benches, after its operating point is checked at the tight ones. All 30 samples give a value, with a sigma of 2.23 mV after calibration.
+
+## Planted fault missed once the core was drawn
+
+The load-swap fault changed only design/ref_opamp.net. Once spancal_ref simulated the extracted core, the patched schematic no longer reached any bench, and signoff reported the fault as not caught. The patch now changes the drawn core's wiring of the same switch as well, so the schematic and the layout still agree in LVS and the loop gain row fails, as it must.
