@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, why, and what replaced it. Every figure is from a schematic simulation at the corner named. Figures given for a testbench come from `signoff sim` of that testbench. Figures called trial runs come from copies of a testbench's deck, changed as the text says, run by ngspice directly without signoff's simulator settings, which moves VREF by up to about 1 mV.
+Each entry gives what failed, why, and what replaced it. Every figure is from a schematic simulation at the corner named, except where an entry says that it comes from the extracted core. Figures given for a testbench come from `signoff sim` of that testbench. Figures called trial runs come from copies of a testbench's deck, changed as the text says, run by ngspice directly without signoff's simulator settings, which moves VREF by up to about 1 mV.
 
 ## Standard-threshold PMOS cannot bias the mirrors at 1.62 V
 
@@ -130,7 +130,7 @@ Resistor guard rings with metal1 contacts on all four sides failed DRC at the co
 
 ## Comparator run on the extracted core
 
-With ref_core extracted, 6 of the 30 mismatch samples that CI runs stopped on a comparator run whose decisions had no single flip. The device mismatch is drawn per extracted finger, so these are other samples than the schematic's. In them VREF was still settling from the swap and from the start of the current ramp at the first strobe, and the ramp of +/-100 nA did not reach below the comparator's threshold where that threshold was about 3 sigma negative. The ramp is now +/-150 nA and the flip is looked for from the third strobe on. Two samples then stalled in the transient (timestep too small at a strobe) at the tight tolerances of the DC decks, so the transient runs at those of the other transient benches, after its operating point is checked at the tight ones. All 30 samples give a value, with a sigma of 2.23 mV after calibration.
+With ref_core extracted, 6 of the 30 mismatch samples that CI runs (signoff run signoff/spancal_ref.toml) stopped on a comparator run whose decisions had no single flip. The device mismatch is drawn per extracted finger, so these are other samples than the schematic's. In them VREF was still settling from the swap and from the start of the current ramp at the first strobe, and the ramp of +/-100 nA did not reach below the comparator's threshold where that threshold was about 3 sigma negative. The ramp is now +/-150 nA and the flip is looked for from the third strobe on. Two samples then stalled in the transient (timestep too small at a strobe) at the tight tolerances of the DC decks, so the transient runs at those of the other transient benches, after its operating point is checked at the tight ones. All 30 samples of the extracted core give a value (signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples 30), with a sigma of 2.23 mV after calibration.
 
 ## Planted fault missed once the core was drawn
 
