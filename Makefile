@@ -1,26 +1,18 @@
 # spancal reference build
 PYTHON ?= python3
-CELLS := $(basename $(notdir $(wildcard design/*.net)))
+CELLS := ref_core ref_opamp ref_trimdac ref_startup ref_hold ref_comparator
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic layout sim test unit signoff mismatch-long clean FORCE
+.PHONY: all netlists logic layout sim test unit signoff mismatch-long clean
 
 all: netlists logic layout
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
-# Schematics are written from their device lists on every run, so a
-# committed schematic can never lag its list.
-.PRECIOUS: xschem/%.sch
-xschem/%.sch: design/%.net tools/schgen.py FORCE
-	$(PYTHON) tools/schgen.py $<
+# ref_core holds the op-amp
+build/xschem/ref_core.spice: xschem/ref_opamp.sch xschem/ref_opamp.sym
 
-FORCE:
-
-# ref_core holds the op-amp, so netlist the op-amp first
-xschem/ref_core.sch: xschem/ref_opamp.sch
-
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem --rcfile xschemrc $(XSCHEM_FLAGS) -o ../build/xschem -N $*.spice $*.sch
 	@test -s $@ || { echo "netlist $@ is empty"; exit 1; }
