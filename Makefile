@@ -3,9 +3,9 @@ PYTHON ?= python3
 CELLS := ref_core ref_opamp ref_trimdac ref_startup ref_hold ref_comparator
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic layout sim test unit signoff mismatch-long clean
+.PHONY: all netlists logic layout model sim test unit signoff mismatch-long model-calibration clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -26,6 +26,13 @@ build/layout/ref_core.gds: layout/ref_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ref_core.tcl > build/layout/ref_core.log 2>&1 || { tail -20 build/layout/ref_core.log; exit 1; }
 	@test -s $@ || { echo "layout $@ was not written"; tail -20 build/layout/ref_core.log; exit 1; }
+
+# VREF model for ngspice
+model: build/model/ref_model.osdi
+
+build/model/ref_model.osdi: model/ref_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Icarus image of the calibration logic for d_cosim, which loads ivlng.vpi and
 # libvvp.so from ngspice's own library folder
@@ -74,3 +81,11 @@ mismatch-long: all build/.requirements
 
 clean:
 	rm -rf build
+
+# calibration on the model over seeded offsets, outside CI
+CALIBRATION_SAMPLES ?= 1000
+MODEL_FIT_RUN := build/model_calibration_fit/spec/model/tt
+
+model-calibration: all build/.requirements
+	signoff sim signoff/spancal_ref.toml model --corner tt --out build/model_calibration_fit
+	$(PYTHON) records/model_calibration.py --samples $(CALIBRATION_SAMPLES) --jobs $(JOBS) --fit-log $(MODEL_FIT_RUN)/command.log --out build/model_calibration | tee build/model_calibration.log
