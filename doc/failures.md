@@ -79,7 +79,7 @@ The tempco bench first searched the code at the corner's own temperature (-40 C 
 
 ## Committed schematics lagged their device lists
 
-The schematics are written from design/*.net on every build, and four committed schematics were older than their lists, so a build on a clean clone changed tracked files. They are committed as the generator writes them, and .ci/run fails when the build leaves `git status` unclean.
+The schematics were then written from device lists on every build, and four committed schematics were older than their lists, so a build on a clean clone changed tracked files. They were committed as the generator wrote them, and .ci/run fails when the build leaves `git status` unclean. The drawn schematics that replaced the lists are now the sources, and the build only netlists them.
 
 ## Load mirror offset limited the trim range
 
@@ -134,8 +134,12 @@ With ref_core extracted, 6 of the 30 mismatch samples that CI runs (signoff run 
 
 ## Planted fault missed once the core was drawn
 
-The load-swap fault changed only design/ref_opamp.net. Once spancal_ref simulated the extracted core, the patched schematic no longer reached any bench, and signoff reported the fault as not caught. The patch now changes the drawn core's wiring of the same switch as well, so the schematic and the layout still agree in LVS and the loop gain row fails, as it must.
+The load-swap fault changed only the op-amp's device list, from which its schematic was then written. Once spancal_ref simulated the extracted core, the patched schematic no longer reached any bench, and signoff reported the fault as not caught. The patch now changes the drawn core's wiring of the same switch as well, so the schematic and the layout still agree in LVS and the loop gain row fails, as it must.
 
 ## Model bow from the emitter voltages
 
 The first ref_model fit each emitter voltage with the kit's EG and XTI typed in and only VEB at 27 C and the current's exponent free. Against va and vc at tt this left residuals of up to 0.42 mV, largest at both ends of the range, and the model missed the transistors by 1.8 mV at code 31 and -40 C (signoff sim signoff/spancal_ref.toml model --corner tt, in a first version of the bench). Two terms were missing. The core's currents are set by res_high_po resistors, so each emitter current also falls with the resistors' own drift (tc1 and tc2 of the PDK), which adds a VT ln r(T) term. And the trim's gain is not flat in temperature. G falls from 13.3 at -40 C to 12.6 at 100 C, and the even-order lift of VREF at a large trim (0.9 mV per 48 mV squared at 27 C, the same at codes 0 and 31) grows with temperature. The model now has the resistor drift in each emitter voltage, and G and the lift as power laws of T, fitted from both swap states at two held codes. The worst error at tt became 0.66 mV (code 31, 1.98 V, -40 C).
+
+## Floating pins pass the schematic netlister
+
+xschem in batch mode names an unconnected pin of a drawn schematic net1 and still exits 0, so a wire that misses a pin by one grid step does not stop the build. When the leaf schematics were drawn, each new netlist was compared with the netlist of the device lists it replaced, device line by device line (names, nets and parameters) and with netgen (every cell "Circuits match uniquely"), and ref_core passes LVS against the drawn core in signoff/ref_core.toml. A later slip in ref_core or ref_opamp is caught by that LVS. One in the other four leaves is caught only by the benches.
