@@ -22,7 +22,7 @@ The plot shows one power-up at tt from the calibrate testbench: VREF rises at th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run that CI makes, at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives), unless the row names another run. In that run ref_core, with the op-amp inside, is the drawn core extracted with its wiring capacitance (build/layout/ref_core.gds), and the other four leaves are schematics, with the logic in d_cosim where the row says so. No figure comes from a model.
+Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run that CI makes, at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives), unless the row names another run. In that run ref_core, with the op-amp inside, is the drawn core extracted with its wiring capacitance (build/layout/ref_core.gds), and the other four leaves are schematics, with the logic in d_cosim where the row says so. Only the model row involves ref_model, which it compares with the transistors. The datasheet (doc/datasheet.md) gives the same figures as a user guide, with the pins, the operating conditions, the calibration timing and the curves.
 
 | Row | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 | Start-up from a 10 us ramp | at most 40 us | 21.4 to 30.8 us | ss_cold | startup | extracted core |
 | Start-up from a 1 ms ramp | at most 1040 us | 598 to 878 us | ss_cold | startup | extracted core |
 | Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | extracted core |
-| Model against transistors | at most 1.5 mV | not built | | model | |
+| Model against transistors, -40 to 100 C, codes 0, 16 and 31, 1.62 and 1.98 V | at most 1.5 mV | 0.66 mV | code 31, 1.98 V, -40 C | model | model against extracted core |
 | Logic bench failures | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset | 0 | 0 | | logic | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.2 ns | | flow | routed layout |
@@ -53,11 +53,11 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 | TC of ref_core alone, trim sources open (`signoff run signoff/ref_core.toml`) | at most 35 ppm/C | 7.8 to 12.9 ppm/C | ff_hot | core_tc | extracted core |
 | DRC (Magic and KLayout) and LVS of ref_core (`signoff run signoff/ref_core.toml`) | clean | clean | | drc, lvs | drawn core |
 
-The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). The same runs print the gain from op-amp offset to VREF (G = 12.9, from the trim step) and the trim step at VREF (2.88 to 3.22 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.18 to 0.19) and from the tap resistors (about 0.24). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. A second planted fault leaves one Q2 of the drawn core unwired, which LVS catches.
+The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). The same runs print the gain from op-amp offset to VREF (G = 12.9, from the trim step) and the trim step at VREF (2.88 to 3.22 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.18 to 0.19) and from the tap resistors (about 0.24). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. Three more planted faults are run by signoff in copies of the project: one Q2 of the drawn core left unwired, which LVS catches; one unit of the trim DAC's MSB cell wired to bit 3, which bends the trim so that the model misses the transistors by 6.8 mV; and the kept bit of ref_cal taken from the inverted comparator, which the logic testbench catches.
 
 Extraction moved few figures. On the schematics the same run gave PSRR at 10 kHz of 51.5 to 54.6 dB and a ripple of 0.26 to 0.30 mV. The change comes from the capacitance that the op-amp's compensation nodes and the supply tracks gained (doc/crossings.md). VREF after calibration, TC, noise, phase margin and start-up moved by under 1 mV, 0.2 ppm/C, 0.2 %, 0.6 degrees and 1.3 us.
 
-The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. The crossings were run again on the extracted core. What is not built or not met yet stands in signoff/pending, which CI prints. The Verilog-A model, two of the four planted faults and the datasheet are among those items.
+The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. The crossings were run again on the extracted core. The calibration record on the model is in the datasheet. What is not built or not met yet stands in signoff/pending, which CI prints.
 
 ## Drawn core
 
@@ -77,7 +77,7 @@ The blocks meet through a channel of metal5 tracks, one for each net, reached by
 
 ## Getting started
 
-The project needs these tools on PATH, as on the SKY130 design machines: `signoff`, ngspice 45, xschem, Magic 8.3, Icarus Verilog 13, Verilator, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`. The PDK must be at `$PDK_ROOT` (sky130A). The Python packages are installed by the commands below from requirements.txt (numpy and matplotlib). scipy is not used, because the measurements need only numpy.
+The project needs these tools on PATH, as on the SKY130 design machines: `signoff`, ngspice 45, OpenVAF, xschem, Magic 8.3, Icarus Verilog 13, Verilator, and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`. The PDK must be at `$PDK_ROOT` (sky130A). The Python packages are installed by the commands below from requirements.txt (numpy and matplotlib). scipy is not installed, because the measurements and the model fit need only numpy's least squares.
 
 To build everything and run the main job, one typical power-up with calibration, use:
 
@@ -93,7 +93,7 @@ To run the tests, use:
 make test
 ```
 
-It builds the netlists and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
+It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
 
 Three records run outside CI, because they take longer than CI can afford. `bash records/run_crossings.sh` runs every bench at seven more corner crossings (doc/crossings.md). `make mismatch-long` runs the mismatch bench on 200 samples at tt and prints a summary (doc/mismatch.md). `signoff sim records/offset.toml offset --corner tt --schematic` prints each op-amp device's share of the offset that the trim must cover.
 
@@ -103,14 +103,15 @@ Three records run outside CI, because they take longer than CI can afford. `bash
 
 | Cell | View | Ports | Function |
 |---|---|---|---|
-| ref_core | xschem, drawn | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT, Q1, 24 Q2, Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
-| ref_opamp | xschem, drawn inside ref_core | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
+| ref_core | xschem, Magic layout | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT, Q1, 24 Q2, Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
+| ref_opamp | xschem, Magic layout inside ref_core | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
 | ref_trimdac | xschem | vdd vss gate code4 code3 code2 code1 code0 half s1 s2 | binary sink cells of 1 to 16 units and a half unit, steered by PMOS switches to s1 (bit set) or s2 |
 | ref_startup | xschem | vdd vss gate ready | pulls the gate line down until a copy of the core current trips a detector, then lets go and raises ready |
 | ref_hold | xschem | vdd vss vref sample track held tracked | two equal tracks from VREF, each a transmission gate with half-size dummies into a 2 pF MIM capacitor, drawn as a matched pair |
 | ref_comparator | xschem | vdd vss inp inn strobe cmp | PMOS-input StrongARM with an SR latch, cmp high when inp is above inn |
 | ref_analog | SPICE | vdd vss vref swap sample track strobe code4 code3 code2 code1 code0 half cmp ready | the leaves and their wiring |
 | ref_cal | SystemVerilog | clk rst_n ready cmp swap sample track strobe code[4:0] half done | power-up SAR, with the wrapper ref_cal_cosim for d_cosim |
+| ref_model | Verilog-A | vdd vss vref swap code4 code3 code2 code1 code0 half | VREF against temperature, supply, swap state and trim code, fitted to the transistors at each corner |
 
 Two ports go beyond a plain netlist of the reference. The op-amp's output leaves ref_core as drive and meets the gate line in ref_analog, so that the stability testbench can break the loop there. The op-amp's tail bias takes its gate from the gate line through bias, so that a broken loop still biases the tail as the closed one does.
 
@@ -136,17 +137,17 @@ The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF
 
 | Folder | Contents |
 |---|---|
-| design | device lists of the leaves, with the reason for each size beside the device |
-| xschem | leaf schematics and symbols, written from design by tools/schgen.py |
+| xschem | leaf schematics and symbols, with the reason for each size beside the device |
+| model | ref_model in Verilog-A |
 | spice | ref_analog |
 | rtl | ref_cal, its d_cosim wrapper, its self-checking testbench and the bench script |
 | flow | the OpenROAD flow script and constraints for ref_cal |
 | benches | ngspice testbenches and the scripts that post-process them |
-| spancal | measurement code (box TC, settle time, peak-to-peak, loop gain and phase margin, SAR search) |
+| spancal | measurement code (box TC, settle time, peak-to-peak, loop gain and phase margin, SAR search) and the model fit |
 | layout | the Magic script that draws ref_core |
 | tests | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| records | runs outside CI: the corner crossings and the op-amp's offset shares |
-| doc | the design review table, the design failures, the corner crossings, the long mismatch record and the plot |
+| records | runs outside CI: the corner crossings, the op-amp's offset shares and the calibration on the model |
+| doc | the datasheet, the design review table, the design failures, the corner crossings, the long mismatch record and the plots |
 
-The schematics in xschem are generated from design/*.net by `make`, which also writes the netlists into build/xschem and the layout into build/layout. doc/calibrate_tt.png is generated by tools/plot_calibrate.py from the calibrate run at tt, and doc/layout.png by tools/plot_layout.py from build/layout/ref_core.gds (it needs KLayout's Python module).
+The schematics in xschem are the sources of the leaves. `make` netlists them into build/xschem, draws the core into build/layout and compiles the model into build/model. doc/calibrate_tt.png is generated by tools/plot_calibrate.py from the calibrate run at tt, and doc/layout.png by tools/plot_layout.py from build/layout/ref_core.gds (it needs KLayout's Python module).
