@@ -95,7 +95,17 @@ make test
 
 It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
 
-Three records run outside CI, because they take longer than CI can afford. `bash records/run_crossings.sh` runs every bench at seven more corner crossings (doc/crossings.md). `make mismatch-long` runs the mismatch bench on 200 samples at tt and prints a summary (doc/mismatch.md). `signoff sim records/offset.toml offset --corner tt --schematic` prints each op-amp device's share of the offset that the trim must cover.
+Five records run outside CI, because they take longer than CI can afford.
+
+| Command | Record |
+|---|---|
+| `bash records/run_crossings.sh` | every bench at seven more corner crossings (doc/crossings.md) |
+| `make mismatch-long` | the mismatch bench on 200 samples at tt, with a summary (doc/mismatch.md) |
+| `signoff sim records/offset.toml offset --corner tt --schematic` | each op-amp device's share of the offset that the trim must cover |
+| `make model-calibration` | ref_cal in d_cosim against ref_model through 1,000 calibrations with seeded offsets (doc/datasheet.md) |
+| `bash records/run_curvature.sh` | VREF against temperature at the three corners, with and without R4 (doc/datasheet.md) |
+
+`make plots` remakes the datasheet's curves into build/plots from these records and from runs of the benches.
 
 `signoff` is the project's sign-off tool and a tool that the project needs. Only SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
 
