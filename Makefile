@@ -74,3 +74,66 @@ mismatch-long: all build/.requirements
 
 clean:
 	rm -rf build
+
+# datasheet plots, remade from recorded runs into build/plots
+PLOTS := build/plots
+PLOT_RUNS := build/plot_runs
+SIGNOFF_SIM := signoff sim signoff/spancal_ref.toml
+CORE := build/layout/ref_core.gds $(CELLS:%=build/xschem/%.spice)
+PLOT_COMMON := tools/plot_common.py build/.requirements
+
+# The histogram reads the 200-sample record, or with MISMATCH_PLOT=ci the 30
+# samples that CI runs.
+MISMATCH_PLOT ?= long
+ifeq ($(MISMATCH_PLOT),ci)
+MISMATCH_RECORD := $(PLOT_RUNS)/mismatch_ci/spec/values.csv
+MISMATCH_FOLDER := $(PLOT_RUNS)/mismatch_ci/spec/mismatch
+MISMATCH_COUNT := 30
+MISMATCH_TITLE := signoff sim mismatch (CI run)
+else
+MISMATCH_RECORD := build/mismatch_long.md
+MISMATCH_FOLDER := build/mismatch_long/spec/mismatch
+MISMATCH_COUNT := $(MISMATCH_SAMPLES)
+MISMATCH_TITLE := make mismatch-long
+endif
+
+.PHONY: plots
+
+plots: $(PLOTS)/calibrate_tt.png $(PLOTS)/tempco_curvature.png $(PLOTS)/psrr.png $(PLOTS)/noise.png \
+	$(PLOTS)/mismatch.png
+
+# recorded runs
+$(PLOT_RUNS)/calibrate/spec/values.csv: benches/calibrate.sp benches/calibrate_post.py build/rtl/ref_cal_cosim.vvp $(CORE) build/.requirements
+	$(SIGNOFF_SIM) calibrate --corner tt -j 1 --out $(PLOT_RUNS)/calibrate || { rm -f $@; exit 1; }
+
+$(PLOT_RUNS)/psrr/spec/values.csv: benches/psrr.sp $(CORE)
+	$(SIGNOFF_SIM) psrr --corner tt,ss_cold,ff_hot -j 1 --out $(PLOT_RUNS)/psrr || { rm -f $@; exit 1; }
+
+$(PLOT_RUNS)/noise/spec/values.csv: benches/noise.sp benches/noise.py benches/dcsearch.py $(CORE) build/.requirements
+	$(SIGNOFF_SIM) noise --corner tt,ff_hot -j 1 --out $(PLOT_RUNS)/noise || { rm -f $@; exit 1; }
+
+build/curvature/tc.txt: records/run_curvature.sh tools/record_curvature.py benches/dcsearch.py $(CORE) build/.requirements
+	bash records/run_curvature.sh || { rm -f $@; exit 1; }
+
+$(PLOT_RUNS)/mismatch_ci/spec/values.csv: benches/dcsearch.py $(CORE) build/.requirements
+	$(SIGNOFF_SIM) mismatch --corner tt --samples 30 -j 2 --out $(PLOT_RUNS)/mismatch_ci || { rm -f $@; exit 1; }
+
+# The long record takes hours, so it is made only when it is missing.
+build/mismatch_long.md: | $(CORE)
+	$(MAKE) mismatch-long
+
+# plots
+$(PLOTS)/calibrate_tt.png: $(PLOT_RUNS)/calibrate/spec/values.csv tools/plot_calibrate.py build/.requirements
+	$(PYTHON) tools/plot_calibrate.py $(PLOT_RUNS)/calibrate/spec/calibrate/tt/calibrate.txt $@
+
+$(PLOTS)/tempco_curvature.png: build/curvature/tc.txt tools/plot_curvature.py $(PLOT_COMMON)
+	$(PYTHON) tools/plot_curvature.py build/curvature $@
+
+$(PLOTS)/psrr.png: $(PLOT_RUNS)/psrr/spec/values.csv tools/plot_psrr.py $(PLOT_COMMON)
+	$(PYTHON) tools/plot_psrr.py $(PLOT_RUNS)/psrr/spec/psrr $@
+
+$(PLOTS)/noise.png: $(PLOT_RUNS)/noise/spec/values.csv tools/plot_noise.py $(PLOT_COMMON)
+	$(PYTHON) tools/plot_noise.py $(addprefix $(PLOT_RUNS)/noise/spec/noise/,tt_temp_27 tt_temp_100 ff_hot_temp_100) --png $@
+
+$(PLOTS)/mismatch.png: $(MISMATCH_RECORD) tools/plot_mismatch.py tools/mismatch_summary.py $(PLOT_COMMON)
+	$(PYTHON) tools/plot_mismatch.py $(MISMATCH_FOLDER) --samples $(MISMATCH_COUNT) --run "$(MISMATCH_TITLE)" --png $@

@@ -41,6 +41,7 @@ end
 * in noise1, next to onoise_spectrum.
 noise v(vref) vsup dec 20 100 1meg 1
 setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 
 * sum the pair and the tap resistors in power
 * benches/noise.py writes the terms of the netlist's own devices in place of

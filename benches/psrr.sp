@@ -44,6 +44,7 @@ let rejection_100k = -1e9
 let follow_10k = -1
 let rejection = -20 * log10(mag(v(vref)) / mag(v(vdd)))
 let tracking = mag(v(xdut.gate)) / mag(v(vdd))
+wrdata psrr.txt rejection
 meas ac rejection_10k find rejection at=10k
 meas ac rejection_1k find rejection at=1k
 meas ac rejection_100k find rejection at=100k
