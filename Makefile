@@ -82,19 +82,19 @@ SIGNOFF_SIM := signoff sim signoff/spancal_ref.toml
 CORE := build/layout/ref_core.gds $(CELLS:%=build/xschem/%.spice)
 PLOT_COMMON := tools/plot_common.py build/.requirements
 
-# The histogram reads the 200-sample record, or with MISMATCH_PLOT=ci the 30
-# samples that CI runs.
-MISMATCH_PLOT ?= long
-ifeq ($(MISMATCH_PLOT),ci)
-MISMATCH_RECORD := $(PLOT_RUNS)/mismatch_ci/spec/values.csv
-MISMATCH_FOLDER := $(PLOT_RUNS)/mismatch_ci/spec/mismatch
-MISMATCH_COUNT := 30
-MISMATCH_TITLE := signoff sim mismatch (CI run)
-else
+# The histogram reads the 30 samples that CI runs, or with MISMATCH_PLOT=long
+# the 200-sample record of mismatch-long.
+MISMATCH_PLOT ?= ci
+ifeq ($(MISMATCH_PLOT),long)
 MISMATCH_RECORD := build/mismatch_long.md
 MISMATCH_FOLDER := build/mismatch_long/spec/mismatch
 MISMATCH_COUNT := $(MISMATCH_SAMPLES)
 MISMATCH_TITLE := make mismatch-long
+else
+MISMATCH_RECORD := $(PLOT_RUNS)/mismatch_ci/spec/values.csv
+MISMATCH_FOLDER := $(PLOT_RUNS)/mismatch_ci/spec/mismatch
+MISMATCH_COUNT := 30
+MISMATCH_TITLE := signoff sim mismatch (CI run)
 endif
 
 .PHONY: plots
