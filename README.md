@@ -57,7 +57,7 @@ The TC figure is the worst of three searches at each corner, each made at 27 C w
 
 Extraction moved few figures. On the schematics the same run gave PSRR at 10 kHz of 51.5 to 54.6 dB and a ripple of 0.26 to 0.30 mV. The change comes from the capacitance that the op-amp's compensation nodes and the supply tracks gained (doc/crossings.md). VREF after calibration, TC, noise, phase margin and start-up moved by under 1 mV, 0.2 ppm/C, 0.2 %, 0.6 degrees and 1.3 us.
 
-The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. The crossings were run again on the extracted core. The calibration record on the model is in the datasheet. What is not built or not met yet stands in signoff/pending, which CI prints.
+The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. The crossings were run again on the extracted core. The calibration record on the model is in the datasheet. Every row of the specification is built and met, so signoff/pending, which CI prints, is empty, and both configurations end in SIGNOFF PASS.
 
 ## Drawn core
 

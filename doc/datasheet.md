@@ -49,11 +49,11 @@ From a 10 us supply ramp, the core has started (VREF within 1 % at the reset cod
 
 ![Power-up at tt](calibrate_tt.png)
 
-The trim range is 15.5 steps either side of the middle, 0.236 mV a step at the op-amp input and about 3.05 mV at VREF at tt. The op-amp's offset has a sigma of 0.51 mV (2.16 steps), so the range covers about 7 sigma.
+The trim range is 15.5 steps either side of the middle, 0.236 mV a step at the op-amp input and about 3.05 mV at VREF at tt. The op-amp's offset has a sigma of 0.51 mV (2.16 steps, offset-share record on the schematics), and the codes that calibration keeps over the 200-sample mismatch record spread by 2.29 steps, so the range covers about 7 sigma.
 
 ## Characteristics
 
-The sources are: "extracted" for the whole circuit with ref_core (the core and op-amp) drawn and extracted with its wiring capacitance and the other leaves as schematics, "schematic" for every leaf as schematic, "model" for ref_model, "RTL" for ref_cal in Icarus, and "routed" for ref_cal after the OpenROAD flow. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives). Unless the row names another run, every figure comes from `signoff run signoff/spancal_ref.toml`, the run that CI makes.
+The sources are: "extracted" for the whole circuit with ref_core (the core and op-amp) drawn and extracted with its wiring capacitance and the other leaves as schematics, "drawn" for the layout of ref_core alone, "model" for ref_model, "RTL" for ref_cal in Icarus, and "routed" for ref_cal after the OpenROAD flow. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low passives). Unless the row names another run, every figure comes from `signoff run signoff/spancal_ref.toml`, the run that CI makes.
 
 | Parameter | Conditions | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
@@ -66,9 +66,10 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | Temperature coefficient, stretch goal | tt | at most 15 ppm/C | 12.5 ppm/C | tt | extracted |
 | VREF sigma after calibration | tt, 30 samples | at most 4 mV | 2.23 mV | tt | extracted |
 | VREF sigma before calibration | tt, 30 samples | printed | 6.18 mV | tt | extracted |
+| VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | 2.89 and 7.08 mV, 592.25 to 609.67 mV | tt | extracted |
 | PSRR | 10 kHz | at least 45 dB | 50.1 to 56.3 dB | ss_cold | extracted |
 | Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 0.71 to 0.88 mV | ff_hot | extracted |
-| Output noise | 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | 100 C | extracted |
+| Output noise | 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | extracted |
 | Phase margin | both swap states, codes 0 and 31 | at least 45 deg | 52.4 to 56.9 deg | ss_cold | extracted |
 | Loop gain at 10 Hz | both swap states, codes 0 and 31 | at least 10 | 56 to 87 | ff_hot | extracted |
 | Start-up | 10 us ramp | at most 40 us | 21.4 to 30.8 us | ss_cold | extracted |
@@ -84,7 +85,7 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | DRC and LVS of ref_core (`signoff run signoff/ref_core.toml`) | | clean | clean | | drawn |
 | Area of ref_core (`signoff run signoff/ref_core.toml`) | | reported | 632.7 x 345.2 um, 218,476 um2 | | drawn |
 
-Longer records outside CI add to the table. The 200-sample mismatch record and the crossings are in mismatch.md and crossings.md. The calibration record on the model is described under Model below.
+Seven more crossings of process, supply, temperature and passives (`bash records/run_crossings.sh`, on the extracted core) hold every limit. Their worst cases are a PSRR of 45.9 dB at 10 kHz (fs, 1.62 V, 100 C), a phase margin of 49.4 degrees (ss, 1.62 V, -40 C, low passives), a TC of 15.3 ppm/C (fs, 1.62 V) and a ripple of 0.94 mV (ff, 1.62 V, 100 C). They are listed in crossings.md, and the 200-sample mismatch record is in mismatch.md. The calibration record on the model is described under Model below.
 
 ## Curves
 
@@ -104,7 +105,7 @@ Output noise density on VREF (noise bench), at code 10000 in state 0 with the ho
 
 ![Mismatch histogram](mismatch.png)
 
-VREF before and after calibration over the 200-sample mismatch record at tt (`make mismatch-long`) on the extracted core.
+VREF before and after calibration over the 200-sample mismatch record at tt (`make mismatch-long`) on the extracted core. Calibration narrows the sigma from 7.08 to 2.89 mV, and every sample stays within 0.588 to 0.612 V. What remains is mostly the comparator's threshold on the two hold capacitors (3.29 mV sigma), of which about half reaches VREF.
 
 ## Model
 

@@ -1,13 +1,33 @@
 # Mismatch record
 
-The mismatch bench was run on 200 samples at tt, outside CI, on the schematics of the present design before ref_core was drawn (commit 6827f87 and later, whose DC circuit and bench were the same). The figures below are that record. `make mismatch-long` now simulates the extracted core, whose devices draw their mismatch in another order, so its sample N is not the schematic's sample N, and its comparator run uses the wider ramp and the settling strobes described in benches/dcsearch.py. You can repeat it with `make mismatch-long`, which runs
+The mismatch bench was run on 200 samples at tt, outside CI, with `make mismatch-long` on the drawn core extracted (the other leaves as schematics), which runs
 
 ```
 signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples 200 -j 3 --out build/mismatch_long
 python3 tools/mismatch_summary.py build/mismatch_long/spec/mismatch --samples 200
 ```
 
-and takes about 90 minutes on three cores. Each sample draws the PDK's device mismatch, solves both swap states at every code, measures the comparator's threshold on the two hold capacitors near balance, and applies the SAR search to the DC solutions. Sample N uses seed N, so the first 30 samples are the ones that CI runs.
+and took about 2.5 hours with JOBS=2. Each sample draws the PDK's device mismatch, solves both swap states at every code, measures the comparator's threshold on the two hold capacitors near balance, and applies the SAR search to the DC solutions. Sample N uses seed N, so the first 30 samples are the ones that CI runs, and they give the same figures as CI.
+
+| Figure | 200 samples | First 30 samples | Limit |
+|---|---|---|---|
+| calibrated VREF, sigma | 2.89 mV | 2.23 mV | at most 4 mV |
+| calibrated VREF, mean | 600.32 mV | | |
+| uncalibrated VREF, sigma | 7.08 mV | 6.18 mV | printed |
+| calibrated VREF, range | 592.25 to 609.67 mV | | 588 to 612 mV at every corner |
+| code, mean and sigma | 15.21, 2.29 steps | | |
+| codes at a range end (00000 or 11111) | 0 | | |
+| comparator threshold on the two capacitors, sigma | 3.29 mV | 3.53 mV | |
+
+Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst samples are 161 at 609.67 mV (code 01111), 77 at 592.25 mV (comparator threshold +6.4 mV) and 117 at 607.10 mV (threshold -8.1 mV).
+
+![Mismatch histogram](mismatch.png)
+
+The histogram is written by tools/plot_mismatch.py from that record (`make plots`).
+
+## Earlier record on the schematics
+
+Before ref_core was drawn, the same bench ran on 200 samples of the schematics (commit 6827f87 and later, whose DC circuit and bench were the same). The extracted core draws its mismatch per extracted finger, in another order, so its sample N is not the schematic's sample N. The schematic record used a ramp of +/-100 nA in the comparator run and looked at every strobe (benches/dcsearch.py has the present ramp).
 
 | Figure | 200 samples | First 30 samples | Limit |
 |---|---|---|---|
@@ -21,4 +41,6 @@ and takes about 90 minutes on three cores. Each sample draws the PDK's device mi
 
 Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst sample is 189, at 611.38 mV with code 10010, where the comparator's threshold on the two capacitors is -5.3 mV. The next are sample 179 at 590.05 mV (threshold +8.7 mV) and sample 145 at 608.01 mV.
 
-The code spread of 2.26 steps agrees with the offset-share record (2.16 steps at tt), so the range of 15.5 steps either side covers about 7 sigma of the op-amp's offset. The comparator's threshold is now the largest term after calibration. A threshold t moves the calibrated VREF by about t/2, so its 3.1 mV sigma gives about 1.5 mV, against 1.0 mV in the plan's budget.
+## Reading the records
+
+The code spread of 2.26 to 2.29 steps agrees with the offset-share record (2.16 steps at tt), so the range of 15.5 steps either side covers about 7 sigma of the op-amp's offset. The comparator's threshold is the largest term after calibration. A threshold t moves the calibrated VREF by about t/2, so its 3.1 to 3.3 mV sigma gives about 1.6 mV, against 1.0 mV in the plan's budget. The calibration record on the model (doc/datasheet.md), which draws the op-amp offset and the comparator threshold from these spreads, gives 2.25 mV after calibration over 1,000 runs.
