@@ -1,5 +1,10 @@
 # spancal reference build
 PYTHON ?= python3
+
+# a record piped into tee must still fail when its command does
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CELLS := ref_core ref_opamp ref_trimdac ref_startup ref_hold ref_comparator
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 

@@ -117,12 +117,13 @@ def table_control(vdd, shift_text, tail="", temp=None):
     return "\n".join(lines)
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, announce=True):
     """Run one deck in batch mode and return its log."""
-    deck = os.path.join(folder, name + ".sp")
+    deck = os.path.abspath(os.path.join(folder, name + ".sp"))
     with open(deck, "w") as handle:
         handle.write(text)
-    print(f"dcsearch: running {name}", flush=True)
+    if announce:
+        print(f"dcsearch: running {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
@@ -264,6 +265,20 @@ def paths(sample="0", strobe="0", extra="", swap="0", track="0"):
             "sample": sample, "strobe": strobe, "extra": extra, "swap": swap, "track": track}
 
 
+def held_sweep(folder, name, vdd, code, shift_text=""):
+    """Sweep -40 to 100 C and back with the code held, and return temperatures and VREF."""
+    text = (f"DC temperature sweep {name}\n" + DUT.format(**paths()) +
+            SWEEP.format(vdd=vdd, name=name, shift=shift_text, set_code=set_code(code, vdd)))
+    run_deck(folder, name, text)
+    wave = read_wrdata(os.path.join(folder, f"{name}.txt"), ["vref"])
+    down = read_wrdata(os.path.join(folder, f"{name}_down.txt"), ["vref"])
+    spread = sweep_spread(wave["time"], wave["vref"], down["time"], down["vref"])
+    if spread > SWEEP_SPREAD:
+        raise SystemExit(f"dcsearch: {name} gives VREF {spread * 1e6:.1f} uV apart "
+                         f"sweeping up and down, more than {SWEEP_SPREAD * 1e6:.0f} uV")
+    return wave["time"], wave["vref"]
+
+
 def tempco(folder, vdd, shift_mv):
     """Search at 27 C with the corner's process, supply and passives, then sweep -40 to 100 C with the code held."""
     results = {}
@@ -271,17 +286,8 @@ def tempco(folder, vdd, shift_mv):
         shift_text = shift_lines(shift) if shift else ""
         vref, diff = code_table(folder, f"table_{label}", vdd, shift_text, temp=SEARCH_TEMP)
         code = search(vref)
-        text = (f"DC temperature sweep {label}\n" + DUT.format(**paths()) +
-                SWEEP.format(vdd=vdd, name=f"sweep_{label}", shift=shift_text,
-                             set_code=set_code(code, vdd)))
-        run_deck(folder, f"sweep_{label}", text)
-        wave = read_wrdata(os.path.join(folder, f"sweep_{label}.txt"), ["vref"])
-        down = read_wrdata(os.path.join(folder, f"sweep_{label}_down.txt"), ["vref"])
-        spread = sweep_spread(wave["time"], wave["vref"], down["time"], down["vref"])
-        if spread > SWEEP_SPREAD:
-            raise SystemExit(f"dcsearch: sweep_{label} gives VREF {spread * 1e6:.1f} uV apart "
-                             f"sweeping up and down, more than {SWEEP_SPREAD * 1e6:.0f} uV")
-        tc = box_tc_ppm(wave["time"], wave["vref"])
+        temps, swept = held_sweep(folder, f"sweep_{label}", vdd, code, shift_text)
+        tc = box_tc_ppm(temps, swept)
         print(f"dcsearch: {label}, code {code:05b}, VREF at 27 C {vref[2, code]:.5f} V, "
               f"TC {tc:.2f} ppm/C", flush=True)
         results[label] = (code, tc, vref, diff)

@@ -15,7 +15,9 @@ from spancal.measure import figure_line, read_wrdata  # noqa: E402
 
 TNOM = 27.0
 SWEEP = "dc temp -40 100 10"
-SUPPLY_ENDS = (1.62, 1.98)
+# The fit sweeps run at the corner's own supply, so the check leaves that
+# supply out: the two ends at tt, the other end and 1.80 V at an end corner.
+CHECK_SUPPLIES = (1.62, 1.80, 1.98)
 SUPPLY_STEPS = (1.62, 1.71, 1.80, 1.89, 1.98)
 HELD_NEAR = 16
 HELD_FAR = 0
@@ -55,10 +57,10 @@ def fit_sweeps(vdd):
             for code in (HELD_NEAR, HELD_FAR) for swap in (0, 1)]
 
 
-def check_sweeps():
+def check_sweeps(vdd):
     """Sweeps the model is judged on, none of them used in the fit."""
     return [(f"check_{code}_{supply:.2f}", code, 0, supply)
-            for code in CHECK_CODES for supply in SUPPLY_ENDS]
+            for code in CHECK_CODES for supply in CHECK_SUPPLIES if abs(supply - vdd) > 1e-6]
 
 
 def transistor_runs(folder, vdd):
@@ -66,7 +68,7 @@ def transistor_runs(folder, vdd):
     table, diff = dcsearch.code_table(folder, "model_table", vdd, temp=TNOM)
 
     lines = [".control", "set num_threads=1"]
-    for name, code, swap, supply in fit_sweeps(vdd) + check_sweeps():
+    for name, code, swap, supply in fit_sweeps(vdd) + check_sweeps(vdd):
         lines += sweep_lines(name, code, swap, supply, CORE_NODES)
 
     # supply points at 27 C, near balance
@@ -89,7 +91,7 @@ def transistor_runs(folder, vdd):
         raise SystemExit(f"model: supply points {sorted(supply)} are not {list(SUPPLY_STEPS)}")
 
     curves = {}
-    for name, *_ in fit_sweeps(vdd) + check_sweeps():
+    for name, *_ in fit_sweeps(vdd) + check_sweeps(vdd):
         curves[name] = read_wrdata(os.path.join(folder, name + ".txt"), ["vref", "va", "vc"])
     return table, diff, supply, curves
 
@@ -137,15 +139,16 @@ def model_run(folder, parameters):
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
         raise SystemExit("model: SIGNOFF_HEADER must be set")
-    text = MODEL_DECK.format(header=header, vdd=parameters["vdd_nom"],
+    vdd = parameters["vdd_nom"]
+    text = MODEL_DECK.format(header=header, vdd=vdd,
                              parameters=" ".join(f"{key}={value:.10g}" for key, value in parameters.items()))
     lines = [".control", "set num_threads=1"]
-    for name, code, swap, supply in check_sweeps():
+    for name, code, swap, supply in check_sweeps(vdd):
         lines += sweep_lines("model_" + name, code, swap, supply, "v(vref)")
     lines += [".endc", ".end", ""]
     dcsearch.run_deck(folder, "model_check", text + "\n".join(lines))
     return {name: read_wrdata(os.path.join(folder, f"model_{name}.txt"), ["vref"])
-            for name, *_ in check_sweeps()}
+            for name, *_ in check_sweeps(vdd)}
 
 
 def main():
@@ -159,12 +162,12 @@ def main():
     modelled = model_run(folder, parameters)
 
     # compare on points the fit never saw
-    for name, *_ in check_sweeps():
+    for name, *_ in check_sweeps(vdd):
         if not np.allclose(modelled[name]["time"], curves[name]["time"]):
             raise SystemExit(f"model: {name} differs in temperature between model and transistors")
     error, name, index = modelfit.errors({name: curve["vref"] for name, curve in modelled.items()},
                                          {name: curves[name]["vref"] for name in modelled})
-    code, _, supply_end = next(item[1:] for item in check_sweeps() if item[0] == name)
+    code, _, supply_end = next(item[1:] for item in check_sweeps(vdd) if item[0] == name)
     temp = curves[name]["time"][index]
     print(f"model: worst error {error * 1e3:.3f} mV at code {code}, {supply_end:.2f} V, {temp:.0f} C", flush=True)
 

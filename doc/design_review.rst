@@ -108,7 +108,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - A model with code and temperature as parameters cannot be driven by ref_cal in d_cosim, and without a swap input both states give the same VREF, so a calibration on the model would end at 00000 or 11111 whatever the offset.
      - swap, code[4:0] and half are voltage inputs with smooth thresholds, the offset's sign follows swap, and temperature comes from $temperature.
      - the recorded calibration over many offsets on the model, and the model bench.
-     - Made. ref_model (model/ref_model.va) takes swap, code[4:0] and half as voltages through tanh thresholds, and the offset and the trim change sign with swap. ``make model-calibration`` runs ref_cal in d_cosim against the model fitted at tt, over 1,000 seeded op-amp offsets (0.51 mV sigma) and comparator thresholds (3.53 mV sigma at VREF). Every run ends with done, the codes span 00111 to 11000 with none at a range end, and VREF after calibration has a sigma of 2.25 mV around 599.76 mV, with every run inside 0.588 to 0.612 V.
+     - Made. ref_model (model/ref_model.va) takes swap, code[4:0] and half as voltages through tanh thresholds, and the offset and the trim change sign with swap. ``make model-calibration`` runs ref_cal in d_cosim against the model fitted at tt, over 1,000 seeded op-amp offsets (0.51 mV sigma) and comparator thresholds (3.53 mV sigma at VREF). Every run ends with done, the codes span 00111 to 10110 with none at a range end, and VREF after calibration has a sigma of 2.12 mV around 599.62 mV, with every run inside 0.588 to 0.612 V.
    * - DR17
      - moderate
      - The track capacitor, if left open until the first swap, dumps about 170 mV onto VREF, and at ss_cold with 5 pF of load about 1 mV remains after 10 clocks, so the MSB can be cleared wrongly.
@@ -120,7 +120,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The model's temperature terms span only 1, T and T ln T, so its physical parameters cannot all be fitted, and a model flat in temperature would pass the 1.5 mV agreement row on a 1.7 mV box.
      - XTI and EG typed in from the PDK, VEB1 and VEB3 read from the core's nodes, and the agreement taken over codes 0, 16 and 31 and both supply ends.
      - model bench at tt, printing the fitted figures and the worst point.
-     - Made with signoff sim (model bench) at tt, ss_cold and ff_hot. The fit reads va and vc at code 16 and the swap states at codes 16 and 0, at the corner's supply, and the model is judged at codes 0, 16 and 31 at 1.62 and 1.98 V over -40 to 100 C. The worst error is 0.66 mV at tt (code 31, 1.98 V, -40 C), 0.78 mV at ss_cold and 0.75 mV at ff_hot. The fitted Q1 current goes as T to the power 0.99, as a PTAT current must.
+     - Made with signoff sim (model bench) at tt, ss_cold and ff_hot. The fit reads va and vc at code 16 and the swap states at codes 16 and 0, at the corner's supply, and the model is judged at codes 0, 16 and 31 over -40 to 100 C at the supplies of 1.62, 1.80 and 1.98 V other than the corner's own. The worst error is 0.66 mV at tt (code 31, 1.98 V, -40 C), 0.78 mV at ss_cold and 0.75 mV at ff_hot, and 0.86 and 0.76 mV at the crossings sf_lowvdd_cold and fs_lowvdd_hot. The fitted Q1 current goes as T to the power 0.99, as a PTAT current must.
    * - DR19
      - moderate
      - Unit resistor segments that differ from the schematic's lengths fail LVS, because netgen merges series resistors only at equal width and compares length to 1 %.

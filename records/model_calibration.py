@@ -4,13 +4,14 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dcsearch  # noqa: E402
 from spancal.measure import read_wrdata  # noqa: E402
 
 # Spreads of the offset record (op-amp, input-referred) and of the CI
@@ -86,9 +87,14 @@ def fitted_parameters(log_text):
 
 
 def draws(samples, seed):
-    """Seeded op-amp offsets (input-referred) and comparator thresholds (at VREF)."""
-    generator = np.random.default_rng(seed)
-    return (generator.normal(0.0, OPAMP_SIGMA, samples), generator.normal(0.0, COMPARATOR_SIGMA, samples))
+    """Seeded op-amp offsets (input-referred) and comparator thresholds (at VREF).
+
+    Each spread has its own stream, so that the first N samples are the same
+    whatever the number of samples asked for.
+    """
+    offsets = np.random.default_rng([seed, 0]).normal(0.0, OPAMP_SIGMA, samples)
+    thresholds = np.random.default_rng([seed, 1]).normal(0.0, COMPARATOR_SIGMA, samples)
+    return offsets, thresholds
 
 
 def outcome(wave, vdd=VDD):
@@ -111,15 +117,13 @@ def run_sample(folder, index, parameters, offset, threshold, ready_us):
     text = DECK.format(index=index, parameters=fixed, offset=offset + parameters["vos"], vdd=VDD,
                        half_vdd=VDD / 2, ready_us=ready_us, ready_edge_us=ready_us + 0.001,
                        root=ROOT, threshold=threshold, run_us=RUN_TIME * 1e6)
-    with open(os.path.join(work, "calibration.sp"), "w") as handle:
-        handle.write(text)
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nset ngbehavior=hsa\nosdi '{ROOT}/build/model/ref_model.osdi'\n")
-    result = subprocess.run(["ngspice", "-b", "calibration.sp"], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(work, "calibration.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*(error|Error)", log, re.M):
+
+    # a failed run is recorded, not raised
+    try:
+        dcsearch.run_deck(work, "calibration", text, announce=False)
+    except SystemExit:
         return index, None
     try:
         wave = read_wrdata(os.path.join(work, "calibration.txt"), ["vref", "done"] + BITS)
@@ -203,6 +207,11 @@ def main():
     print("\n".join(lines), flush=True)
     if failed:
         print(f"model_calibration: {failed} samples failed", flush=True)
+
+    # A run that ngspice could not finish says nothing of the design, so the record stops short.
+    broken = [index for index, result in enumerate(results) if result is None]
+    if broken:
+        sys.exit(f"model_calibration: {len(broken)} runs did not simulate, first {broken[:5]}; see their calibration.log")
 
 
 if __name__ == "__main__":

@@ -214,3 +214,24 @@ class ParseTable(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RunDeck(unittest.TestCase):
+    DECK = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb $&vb\"\n.endc\n.end\n"
+
+    def test_relative_folder(self):
+        print("dcsearch: a deck in a folder given relative to the working folder", flush=True)
+        with tempfile.TemporaryDirectory() as top:
+            here = os.getcwd()
+            os.chdir(top)
+            try:
+                os.makedirs("runs/one")
+                log = dcsearch.run_deck("runs/one", "divider", self.DECK, announce=False)
+            finally:
+                os.chdir(here)
+        self.assertRegex(log, r"vb 0\.75")
+
+    def test_failed_deck_stops(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                dcsearch.run_deck(folder, "broken", "broken\nx1 a 0 nosuch\n.control\nop\n.endc\n.end\n", announce=False)

@@ -65,6 +65,12 @@ class Draws(unittest.TestCase):
         self.assertAlmostEqual(np.std(first[0]), model_calibration.OPAMP_SIGMA, delta=0.05e-3)
         self.assertAlmostEqual(np.std(first[1]), model_calibration.COMPARATOR_SIGMA, delta=0.3e-3)
 
+    def test_prefix_does_not_depend_on_count(self):
+        short = model_calibration.draws(20, 7)
+        long = model_calibration.draws(1000, 7)
+        self.assertTrue(np.array_equal(short[0], long[0][:20]))
+        self.assertTrue(np.array_equal(short[1], long[1][:20]))
+
 
 if __name__ == "__main__":
     unittest.main()

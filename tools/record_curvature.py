@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dcsearch  # noqa: E402
-from spancal.measure import box_tc_ppm, read_wrdata, sweep_spread  # noqa: E402
+from spancal.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from spancal.netlist import resistor_chain  # noqa: E402
 
 R4_UNITS = 5
@@ -55,19 +55,6 @@ def printed_code(log):
     return int(code)
 
 
-def sweep(folder, name, vdd, code, lines):
-    """Sweep -40 to 100 C at one code, both ways, and return temperatures and VREF."""
-    text = (f"DC temperature sweep {name}\n" + dcsearch.DUT.format(**dcsearch.paths()) +
-            dcsearch.SWEEP.format(vdd=vdd, name=name, shift=lines, set_code=dcsearch.set_code(code, vdd)))
-    dcsearch.run_deck(folder, name, text)
-    wave = read_wrdata(os.path.join(folder, f"{name}.txt"), ["vref"])
-    down = read_wrdata(os.path.join(folder, f"{name}_down.txt"), ["vref"])
-    spread = sweep_spread(wave["time"], wave["vref"], down["time"], down["vref"])
-    if spread > dcsearch.SWEEP_SPREAD:
-        raise SystemExit(f"record_curvature: {name} gives VREF {spread * 1e6:.1f} uV apart sweeping up and down")
-    return wave["time"], wave["vref"]
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the tempco bench's run folder (spec/tempco/CORNER) of a signoff sim")
@@ -98,7 +85,7 @@ def main():
     print(f"record_curvature: {args.run} at {vdd} V, matched code {matched_code:05b}", flush=True)
 
     # repeat the bench's sweep, to show that these decks simulate what it did
-    temps, vref = sweep(out, "sweep_repeat", vdd, matched_code, "")
+    temps, vref = dcsearch.held_sweep(out, "sweep_repeat", vdd, matched_code)
     if temps.size != matched["time"].size or np.max(np.abs(temps - matched["time"])) > 1e-9:
         sys.exit("record_curvature: the repeated sweep has other temperatures than the bench's")
     moved = float(np.max(np.abs(vref - matched["vref"])))
@@ -109,7 +96,7 @@ def main():
     # search and sweep with R4A and R4B open
     table, _ = dcsearch.code_table(out, "table_open", vdd, opened, temp=dcsearch.SEARCH_TEMP)
     code = dcsearch.search(table)
-    temps, vref = sweep(out, "sweep_open", vdd, code, opened)
+    temps, vref = dcsearch.held_sweep(out, "sweep_open", vdd, code, opened)
     with_r4 = box_tc_ppm(matched["time"], matched["vref"])
     without_r4 = box_tc_ppm(temps, vref)
     print(f"record_curvature: with R4, code {matched_code:05b}, TC {with_r4:.2f} ppm/C", flush=True)

@@ -48,3 +48,5 @@ The trimdac bench also sets s1 and s2 to 0.9 V. At ss_lowpass and sf_lowvdd_cold
 In the first circuit, tempco at ff_lowvdd gave 22.5 ppm/C. Most of that came from DC sweeps that jumped between nearby solutions, which the tighter tolerances, the nodeset on the comparator's latch and the node shunt of the DC decks removed (doc/failures.md). The present circuit gives 13.3 ppm/C there.
 
 The mixed crossings first showed PSRR at 10 kHz of 44.0 dB at sf_lowvdd_cold and 44.2 dB at fs_lowvdd_hot, which led to the wider op-amp described in doc/failures.md.
+
+The model bench ran at the two mixed crossings at 1.62 V with `signoff sim records/crossings.toml model --corner CORNER` on the extracted core, outside the seven-crossing record. ref_model, fitted at each crossing, stays within 0.86 mV of the transistors at sf_lowvdd_cold and 0.76 mV at fs_lowvdd_hot (code 31, 1.98 V, -40 C at both), against 1.5 mV at tt. It was not run at the other five crossings.

@@ -119,7 +119,7 @@ ref_model (model/ref_model.va, compiled with OpenVAF by `make`) gives VREF again
 | code4 to code0 | trim code |
 | half | half-weight cell |
 
-The model bench (benches/model.py, run by signoff at tt) fits the parameters from runs of the extracted core at the same corner: the code table at 27 C, temperature sweeps at codes 16 and 0 in both swap states with VEB1 and VEB3 read at va and vc, and a supply sweep at 27 C. It then runs the model in ngspice and compares it with the transistors at codes 0, 16 and 31 at 1.62 and 1.98 V from -40 to 100 C, points that the fit does not use.
+The model bench (benches/model.py, run by signoff at tt) fits the parameters from runs of the extracted core at the same corner: the code table at 27 C, temperature sweeps at codes 16 and 0 in both swap states with VEB1 and VEB3 read at va and vc, and a supply sweep at 27 C. It then runs the model in ngspice and compares it with the transistors at codes 0, 16 and 31 from -40 to 100 C, at the supplies of 1.62, 1.80 and 1.98 V other than the corner's own (1.62 and 1.98 V at tt), points that the fit does not use.
 
 | Fitted figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -133,9 +133,9 @@ The model bench (benches/model.py, run by signoff at tt) fits the parameters fro
 | line regulation | 0.65 mV/V | 0.72 mV/V | 0.57 mV/V |
 | worst error | 0.66 mV | 0.78 mV | 0.75 mV |
 
-The tt column is from `signoff run`, the other two from `signoff sim signoff/spancal_ref.toml model --corner CORNER`.
+The tt column is from `signoff run`, the other two from `signoff sim signoff/spancal_ref.toml model --corner CORNER`. At the crossings sf_lowvdd_cold (sf, 1.62 V, -40 C) and fs_lowvdd_hot (fs, 1.62 V, 100 C) the worst error is 0.86 and 0.76 mV (`signoff sim records/crossings.toml model --corner CORNER`), each at code 31, 1.98 V, -40 C.
 
-`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws an op-amp offset (0.51 mV sigma, from the offset-share record) and a comparator threshold at VREF (3.53 mV sigma, from the mismatch bench on the extracted core) from a fixed seed. All 1,000 runs ended with done, 82.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 11000 with a sigma of 2.30 steps. VREF after calibration has a mean of 599.76 mV and a sigma of 2.25 mV (6.50 mV without calibration), from 592.94 to 606.36 mV.
+`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws an op-amp offset (0.51 mV sigma, from the offset-share record) and a comparator threshold at VREF (3.53 mV sigma, from the mismatch bench on the extracted core) from a fixed seed. All 1,000 runs ended with done, 82.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10110 with a sigma of 2.26 steps. VREF after calibration has a mean of 599.62 mV and a sigma of 2.12 mV (6.50 mV without calibration), from 591.46 to 605.57 mV. The offsets and thresholds are drawn from two separate seeded streams, so the first N runs are the same whatever the number of runs asked for.
 
 ## Layout
 

@@ -143,3 +143,15 @@ The first ref_model fit each emitter voltage with the kit's EG and XTI typed in 
 ## Floating pins pass the schematic netlister
 
 xschem in batch mode names an unconnected pin of a drawn schematic net1 and still exits 0, so a wire that misses a pin by one grid step does not stop the build. When the leaf schematics were drawn, each new netlist was compared with the netlist of the device lists it replaced, device line by device line (names, nets and parameters) and with netgen (every cell "Circuits match uniquely"), and ref_core passes LVS against the drawn core in signoff/ref_core.toml. A later slip in ref_core or ref_opamp is caught by that LVS. One in the other four leaves is caught only by the benches.
+
+## Model checked on its own fit points at an end corner
+
+The model bench first judged the model at 1.62 and 1.98 V at every corner. At ss_cold (1.62 V) and ff_hot (1.98 V) the fit's own sweeps run at one of those supplies, so codes 0 and 16 there were fit points, not checks. The check now takes the supplies of 1.62, 1.80 and 1.98 V other than the corner's own. The tt row is unchanged (0.66 mV), and the worst errors at ss_cold and ff_hot stay 0.78 and 0.75 mV, both at code 31, which the fit never sees.
+
+## Calibration record on a relative folder
+
+Once the record on the model shared the deck runner of benches/dcsearch.py, `make model-calibration` gave 1,000 failed runs. The runner wrote the deck under the folder it was given and then ran ngspice inside that folder with the same relative path, which pointed nowhere. The benches never met it because signoff gives them absolute folders. The runner now takes the deck's absolute path, with a unit test on a relative folder. The record also exited 0 with every run failed, because its exit status was lost in the pipe into tee. The Makefile now runs its recipes with pipefail, and the record exits non-zero when a run did not simulate, after writing its summary.
+
+## Draws that depended on the number of runs
+
+The record drew all op-amp offsets and then all comparator thresholds from one generator, so a short run of 20 did not repeat the first 20 of the 1,000. Each spread now has its own seeded stream, with a test that a short run is the prefix of a long one. The 1,000-run figures moved with the new draws, from 2.25 to 2.12 mV sigma after calibration.

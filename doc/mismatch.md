@@ -43,4 +43,4 @@ Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst sa
 
 ## Reading the records
 
-The code spread of 2.26 to 2.29 steps agrees with the offset-share record (2.16 steps at tt), so the range of 15.5 steps either side covers about 7 sigma of the op-amp's offset. The comparator's threshold is the largest term after calibration. A threshold t moves the calibrated VREF by about t/2, so its 3.1 to 3.3 mV sigma gives about 1.6 mV, against 1.0 mV in the plan's budget. The calibration record on the model (doc/datasheet.md), which draws the op-amp offset and the comparator threshold from these spreads, gives 2.25 mV after calibration over 1,000 runs.
+The code spread of 2.26 to 2.29 steps agrees with the offset-share record (2.16 steps at tt), so the range of 15.5 steps either side covers about 7 sigma of the op-amp's offset. The comparator's threshold is the largest term after calibration. A threshold t moves the calibrated VREF by about t/2, so its 3.1 to 3.3 mV sigma gives about 1.6 mV, against 1.0 mV in the plan's budget. The calibration record on the model (doc/datasheet.md), which draws the op-amp offset and the comparator threshold from these spreads, gives 2.12 mV after calibration over 1,000 runs.
