@@ -8,7 +8,7 @@ SHELL := /bin/bash
 CELLS := ref_core ref_opamp ref_trimdac ref_startup ref_hold ref_comparator
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic layout model sim test unit signoff mismatch-long model-calibration clean
+.PHONY: all netlists logic layout model sim test unit signoff mismatch-long drift-record shares model-calibration clean
 
 all: netlists logic layout model
 
@@ -83,6 +83,17 @@ JOBS ?= 3
 mismatch-long: all build/.requirements
 	signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch_long | tee build/mismatch_long.log
 	$(PYTHON) tools/mismatch_summary.py build/mismatch_long/spec/mismatch --samples $(MISMATCH_SAMPLES) | tee build/mismatch_long.md
+
+# drift over 30 mismatch samples at typical, each die at its own code, outside CI
+DRIFT_SAMPLES ?= 30
+
+drift-record: all build/.requirements
+	signoff sim records/drift.toml drift_states --corner tt --samples $(DRIFT_SAMPLES) -j $(JOBS) --out build/drift_record | tee build/drift_record.log
+	$(PYTHON) tools/drift_summary.py build/drift_record/spec/drift_states --samples $(DRIFT_SAMPLES) --states | tee build/drift_record.md
+
+# each device group's share of drift and level, outside CI
+shares: all build/.requirements
+	signoff sim records/shares.toml shares --corner tt --out build/shares | tee build/shares.log
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from spancal.measure import box_tc_ppm, figure_line, read_wrdata, sar_search, sweep_spread  # noqa: E402
+from spancal.measure import box_tc_ppm, figure_line, read_wrdata, sar_search, sweep_spread, tilt_ppm  # noqa: E402
 from spancal.netlist import PFET, input_device, resistor_chain  # noqa: E402
 
 BITS = 5
@@ -19,6 +19,7 @@ MID_CODE = 0b10000
 R2B_UNITS = 23
 SEARCH_TEMP = 27
 SWEEP_SPREAD = 20e-6
+REPEAT_TOLERANCE = 1e-6
 
 # The loop multiplies the op-amp input by about 13, so the default tolerances
 # leave VREF uncertain by about 1 mV and let DC sweeps jump between nearby
@@ -58,6 +59,11 @@ SWEEP = """\
 .control
 set num_threads=1
 {shift}{set_code}alter vhalf dc = {vdd}
+alter vswap dc = {swap}
+option temp={temp}
+op
+let vr = v(vref)
+echo "check $&vr"
 dc temp -40 100 5
 wrdata {name}.txt v(vref)
 dc temp 100 -40 -5
@@ -115,6 +121,62 @@ def table_control(vdd, shift_text, tail="", temp=None):
             lines.append(f'echo "point {run} {code} $&vr $&diff"')
     lines += [tail, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# The search decides each bit inside ngspice, so that a die costs ten
+# operating points instead of the whole table. Every trial is echoed and the
+# parser replays the decisions. Each op makes a new plot, so the state values
+# are kept in string variables.
+def sar_control(vdd, threshold=0.0, temp=SEARCH_TEMP):
+    """Control lines that search the code MSB first and leave it on the bit sources."""
+    lines = [f"option temp={temp}", "alter vhalf dc = 0"]
+    for bit in range(BITS - 1, -1, -1):
+        lines += [f"alter vcode{bit} dc = {vdd}",
+                  "alter vswap dc = 0", "op", "let vr = v(vref)", 'set state0 = "$&vr"',
+                  f"alter vswap dc = {vdd}", "op", "let vr = v(vref)", 'set state1 = "$&vr"',
+                  f'echo "trial {bit} $state0 $state1"',
+                  "let above = $state1 - $state0",
+                  f"if above le {threshold:.6g}",
+                  f"alter vcode{bit} dc = 0",
+                  "end"]
+    lines += ["alter vswap dc = 0", f"alter vhalf dc = {vdd}", "op", "let vr = v(vref)",
+              'echo "held $&vr"']
+    lines += [f"let bit{bit} = @vcode{bit}[dc]" for bit in range(BITS - 1, -1, -1)]
+    lines.append('echo "bits ' + " ".join(f"$&bit{bit}" for bit in range(BITS - 1, -1, -1)) + '"')
+    return lines
+
+
+def parse_sar(log, vdd, threshold=0.0):
+    """Replay the echoed trials and return the code and VREF at it with the half cell on."""
+    code = 0
+    trials = []
+    held = bits = None
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "trial" and len(fields) == 4:
+                trials.append((int(fields[1]), float(fields[2]), float(fields[3])))
+            elif fields[0] == "held" and len(fields) == 2:
+                held = float(fields[1])
+            elif fields[0] == "bits" and len(fields) == BITS + 1:
+                bits = [float(value) for value in fields[1:]]
+        except ValueError:
+            raise SystemExit(f"dcsearch: garbled line '{line}'") from None
+    if [bit for bit, _, _ in trials] != list(range(BITS - 1, -1, -1)):
+        raise SystemExit(f"dcsearch: the search echoed trials {[bit for bit, _, _ in trials]}")
+    if held is None or bits is None:
+        raise SystemExit("dcsearch: the search left no held VREF or bit levels")
+    for bit, state0, state1 in trials:
+        if not (np.isfinite(state0) and np.isfinite(state1)):
+            raise SystemExit(f"dcsearch: trial {bit} is not finite")
+        if state1 - state0 > threshold:
+            code |= 1 << bit
+    levels = sum(int(level > vdd / 2) << (BITS - 1 - index) for index, level in enumerate(bits))
+    if levels != code:
+        raise SystemExit(f"dcsearch: the bit sources hold {levels:05b}, the trials give {code:05b}")
+    return code, held
 
 
 def run_deck(folder, name, text, announce=True):
@@ -265,11 +327,20 @@ def paths(sample="0", strobe="0", extra="", swap="0", track="0"):
             "sample": sample, "strobe": strobe, "extra": extra, "swap": swap, "track": track}
 
 
-def held_sweep(folder, name, vdd, code, shift_text=""):
-    """Sweep -40 to 100 C and back with the code held, and return temperatures and VREF."""
+def held_sweep(folder, name, vdd, code, shift_text="", state=0, expect=None):
+    """Sweep -40 to 100 C and back with the code held, and return temperatures and VREF.
+
+    With expect, VREF at the search temperature must repeat that value, which
+    shows that the sweep's deck drew the same die as the search's.
+    """
     text = (f"DC temperature sweep {name}\n" + DUT.format(**paths()) +
-            SWEEP.format(vdd=vdd, name=name, shift=shift_text, set_code=set_code(code, vdd)))
-    run_deck(folder, name, text)
+            SWEEP.format(vdd=vdd, name=name, shift=shift_text, set_code=set_code(code, vdd),
+                         swap=vdd if state else 0, temp=SEARCH_TEMP))
+    log = run_deck(folder, name, text)
+    if expect is not None:
+        match = re.search(r"^check (\S+)$", log, re.M)
+        if not match or abs(float(match.group(1)) - expect) > REPEAT_TOLERANCE:
+            raise SystemExit(f"dcsearch: {name} does not repeat the search's operating point")
     wave = read_wrdata(os.path.join(folder, f"{name}.txt"), ["vref"])
     down = read_wrdata(os.path.join(folder, f"{name}_down.txt"), ["vref"])
     spread = sweep_spread(wave["time"], wave["vref"], down["time"], down["vref"])
@@ -319,7 +390,7 @@ def mismatch(folder, vdd):
             comparator_control(vdd, balance))
     log = run_deck(folder, "mismatch_comparator", text)
     match = re.search(r"^check (\S+)$", log, re.M)
-    if not match or abs(float(match.group(1)) - vref[0, balance]) > 1e-6:
+    if not match or abs(float(match.group(1)) - vref[0, balance]) > REPEAT_TOLERANCE:
         raise SystemExit("dcsearch: the comparator run does not reproduce the table's operating point")
     hold_step, track_step, threshold = comparator_figures(folder, vdd)
     code = search(vref, hold_step - track_step + threshold)
@@ -332,6 +403,38 @@ def mismatch(folder, vdd):
     print(figure_line("threshold_at_vref_mv", (hold_step - track_step + threshold) * 1e3))
     print(figure_line("vref_cal_mv", vref[2, code] * 1e3))
     print(figure_line("vref_uncal_mv", vref[0, MID_CODE] * 1e3))
+
+
+def own_search(folder, name, vdd, shift_text=""):
+    """Search at 27 C on operating points, and return the code and VREF there with the half cell on."""
+    text = f"SAR on operating points {name}\n" + DUT.format(**paths()) + "\n".join(
+        [".control", "set num_threads=1", shift_text] + sar_control(vdd) + [".endc", ".end", ""])
+    return parse_sar(run_deck(folder, name, text), vdd)
+
+
+def drift(folder, vdd, states=False):
+    """The die's own search at 27 C on operating points, then the sweep with its code held."""
+    code, held = own_search(folder, "search", vdd)
+    temps, state0 = held_sweep(folder, "sweep_state0", vdd, code, expect=held)
+    tc = box_tc_ppm(temps, state0)
+    print(f"dcsearch: code {code:05b}, VREF at 27 C {held:.5f} V, TC {tc:.2f} ppm/C", flush=True)
+    print(figure_line("code", code))
+    print(figure_line("vref_27_v", held))
+    print(figure_line("tc_ppm", tc))
+    print(figure_line("tilt_ppm", tilt_ppm(temps, state0)))
+    if not states:
+        return
+
+    # the mean of both states, which the swap cannot change, and their difference
+    temps1, state1 = held_sweep(folder, "sweep_state1", vdd, code, state=1)
+    if not np.allclose(temps1, temps):
+        raise SystemExit("dcsearch: the state sweeps cover different temperatures")
+    mean = 0.5 * (state0 + state1)
+    difference = state1 - state0
+    print(figure_line("tc_state1_ppm", box_tc_ppm(temps, state1)))
+    print(figure_line("tc_mean_ppm", box_tc_ppm(temps, mean)))
+    print(figure_line("tilt_mean_ppm", tilt_ppm(temps, mean)))
+    print(figure_line("difference_drift_mv", (difference.max() - difference.min()) * 1e3))
 
 
 def tap_ratio(folder, vdd, raise_ppm):
@@ -371,15 +474,19 @@ def tap_ratio(folder, vdd, raise_ppm):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["tempco", "mismatch", "tapratio"])
+    parser.add_argument("mode", choices=["tempco", "drift", "mismatch", "tapratio"])
     parser.add_argument("--shift-mv", type=float, default=2.2,
                         help="threshold shift of one input device for the offset cases")
+    parser.add_argument("--states", action="store_true",
+                        help="drift: sweep state 1 as well, for the mean of both states")
     args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "dcsearch"))
     os.makedirs(folder, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if args.mode == "tempco":
         tempco(folder, vdd, args.shift_mv)
+    elif args.mode == "drift":
+        drift(folder, vdd, args.states)
     elif args.mode == "mismatch":
         mismatch(folder, vdd)
     else:

@@ -11,13 +11,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from spancal.measure import figure_line  # noqa: E402
+from spancal.kit import kit_folder, mos_sigma, read_globals, resistor_sigmas, subckt_text  # noqa: E402
+from spancal.measure import balance, figure_line, rss  # noqa: E402
 from dcsearch import DUT, paths, run_deck, set_code  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
 HALF_RANGE = (CODES - 1) / 2
-KIT = "sky130A/libs.tech/combined/continuous"
 
 # instance path of each leaf inside ref_analog, as the DC search decks place it
 CELLS = {"ref_opamp": "xdut.xcore.xa", "ref_trimdac": "xdut.xtrim"}
@@ -34,78 +34,6 @@ GROUPS = [
     ("trim_dac", r"^(mcopy|mdiode|msink|msteer|minv)"),
 ]
 
-
-
-class Unknown(dict):
-    """Names that a kit expression uses but this script does not set read as 1."""
-
-    def __missing__(self, key):
-        return 1.0
-
-
-def kit_expression(text):
-    """Turn one spice parameter expression into Python."""
-    text = text.strip().strip("{}'")
-    text = re.sub(r"AGAUSS\s*\(\s*0\s*,\s*1(\.0)?\s*,\s*1\s*\)", "draw", text, flags=re.I)
-    return text.replace("^", "**")
-
-
-def read_globals(path):
-    """Return the kit's matching constants (sw_mm_*) from models_global.spice."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^\+\s*(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)\s*(;.*)?$", line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
-    if not values:
-        raise SystemExit(f"offset_shares: no matching constants in {path}")
-    return values
-
-
-def subckt_text(path, name):
-    """Return the body of one subckt of a kit model file."""
-    with open(path) as handle:
-        text = handle.read()
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise SystemExit(f"offset_shares: {name} not found in {path}")
-    return match.group(0)
-
-
-def evaluate(expression, names, draw):
-    scope = Unknown(names, sqrt=math.sqrt, max=max, min=min, floor=math.floor, draw=draw)
-    return eval(expression, {"__builtins__": {}}, scope)
-
-
-def mos_sigma(body, constants, w, l):
-    """Sigma of delvto in V for one device, from its own kit subckt."""
-    params = [(match.group(1), kit_expression(match.group(2)))
-              for match in re.finditer(r"^\+\s*(\w+)\s*=\s*(\{.*?\})", body, re.M)]
-    if "delvto" not in [name for name, _ in params]:
-        raise SystemExit("offset_shares: no delvto in the kit subckt")
-
-    # evaluate the subckt's own parameters in order, as with swx_vth
-    def value(draw):
-        scope = dict(constants, w=w, l=l, mult=1.0, mismatch_factor=1.0, MC_MM_SWITCH=1.0)
-        for name, text in params:
-            scope[name] = evaluate(text, scope, draw)
-        return scope["delvto"]
-
-    return value(1.0) - value(0.0)
-
-
-def resistor_sigmas(body, constants, w, l):
-    """Relative sigma of the body and of the head of one res_high_po."""
-    names = dict(constants, w=w, l=l, mult=1.0, mismatch_factor=1.0, MC_MM_SWITCH=1.0)
-    sigmas = {}
-    for part in ("rhead_model", "rbody_model"):
-        match = re.search(rf"^\.model\s+{part}\s+r\s*\n\+\s*rsh\s*=\s*(\{{.*?\}})", body, re.M)
-        if not match:
-            raise SystemExit(f"offset_shares: no rsh for {part} in the kit subckt")
-        rsh = kit_expression(match.group(1))
-        sigmas[part[:5]] = evaluate(rsh, names, 1.0) / evaluate(rsh, names, 0.0) - 1
-    return sigmas
 
 
 def parse_devices(netlist):
@@ -172,28 +100,12 @@ def parse_points(log):
     return table
 
 
-def balance(vref_state0, vref_state1, codes):
-    """Fractional code where both states give the same VREF, from a straight line."""
-    codes = np.asarray(codes, dtype=float)
-    diff = np.asarray(vref_state1, dtype=float) - np.asarray(vref_state0, dtype=float)
-    if codes.size < 2 or codes.size != diff.size or not np.all(np.isfinite(diff)):
-        raise ValueError("balance needs at least two finite points per state")
-    slope, intercept = np.polyfit(codes, diff, 1)
-    if slope >= 0:
-        raise ValueError(f"state difference rises with the code ({slope:.3g} V a code)")
-    return float(-intercept / slope)
-
-
-def rss(values):
-    return float(math.sqrt(sum(value * value for value in values)))
-
-
 def shares(folder, vdd, shift_mv, raise_pct):
     dut = DUT.format(**paths())
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     # read the kit's matching model
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT)
+    kit = kit_folder()
     constants = read_globals(os.path.join(kit, "models_global.spice"))
     devices = parse_devices(netlist)
     bodies = {}

@@ -128,6 +128,28 @@ def box_tc_ppm(temps, values, nominal_temp=27.0):
     return float((v.max() - v.min()) / (vn * (t[-1] - t[0])) * 1e6)
 
 
+def tilt_ppm(temps, values, nominal_temp=27.0):
+    """Signed end-to-end slope in ppm/degC:
+    (V(Tmax) - V(Tmin)) / (V(nominal_temp) * (Tmax - Tmin)) * 1e6."""
+    t = _vec(temps, "temps")
+    v = _vec(values, "values")
+    if t.size != v.size:
+        raise ValueError(f"{t.size} temperatures but {v.size} values")
+    if t.size < 2:
+        raise ValueError("need at least 2 temperature points")
+    order = np.argsort(t, kind="stable")
+    t, v = t[order], v[order]
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("duplicate temperatures")
+    tn = _number(nominal_temp, "nominal_temp")
+    if not t[0] <= tn <= t[-1]:
+        raise ValueError(f"nominal {tn} outside {t[0]}..{t[-1]}")
+    vn = float(np.interp(tn, t, v))
+    if vn <= 0:
+        raise ValueError(f"value at nominal is {vn}, not positive")
+    return float((v[-1] - v[0]) / (vn * (t[-1] - t[0])) * 1e6)
+
+
 def sweep_spread(up_temps, up_values, down_temps, down_values):
     """Largest |up - down| of one sweep run both ways, on the same set of points."""
     tu, vu = _vec(up_temps, "up temps"), _vec(up_values, "up values")
@@ -236,6 +258,23 @@ def sar_search(decide, bits=5):
         if decide(trial):
             code = trial
     return code
+
+
+def balance(vref_state0, vref_state1, codes):
+    """Fractional code where both states give the same VREF, from a straight line."""
+    codes = np.asarray(codes, dtype=float)
+    diff = np.asarray(vref_state1, dtype=float) - np.asarray(vref_state0, dtype=float)
+    if codes.size < 2 or codes.size != diff.size or not np.all(np.isfinite(diff)):
+        raise ValueError("balance needs at least two finite points per state")
+    slope, intercept = np.polyfit(codes, diff, 1)
+    if slope >= 0:
+        raise ValueError(f"state difference rises with the code ({slope:.3g} V a code)")
+    return float(-intercept / slope)
+
+
+def rss(values):
+    """Root of the sum of squares."""
+    return float(math.sqrt(sum(value * value for value in values)))
 
 
 def figure_line(name, value):

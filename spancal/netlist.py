@@ -6,8 +6,11 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 RESISTOR = "sky130_fd_pr__res_high_po"
 
 
-def read_subckts(text):
-    """Return {subckt: [(instance, nets, model), ...]} of the X lines, all in lower case."""
+def read_instances(text):
+    """Return {subckt: [(instance, nets, model, params), ...]} of the X lines, all in lower case.
+
+    params holds the name=value pairs whose value is a plain number.
+    """
     joined = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -37,8 +40,21 @@ def read_subckts(text):
             positional = [token for token in tokens[1:] if "=" not in token]
             if len(positional) < 2:
                 raise ValueError(f"netlist: instance {tokens[0]} has no nets")
-            subckts[current].append((tokens[0], positional[:-1], positional[-1]))
+            params = {}
+            for token in tokens[1:]:
+                if "=" in token:
+                    key, value = token.split("=", 1)
+                    try:
+                        params[key] = float(value)
+                    except ValueError:
+                        pass
+            subckts[current].append((tokens[0], positional[:-1], positional[-1], params))
     return subckts
+
+
+def read_subckts(text):
+    """Return {subckt: [(instance, nets, model), ...]} of the X lines, all in lower case."""
+    return {name: [entry[:3] for entry in entries] for name, entries in read_instances(text).items()}
 
 
 def core_devices(text, core="ref_core"):
@@ -97,3 +113,138 @@ def resistor_chain(text, start, end):
                 break
             device = onward[0]
     raise ValueError(f"netlist: no resistor chain from {start} to {end}")
+
+
+def _chain_name(name):
+    """A unit of a series chain drops its _N suffix (xr2aa_3 is unit 3 of xr2aa)."""
+    return re.sub(r"_\d+$", "", name)
+
+
+def schematic_devices(schematic):
+    """Devices of the core and its op-amp as drawn in the schematic.
+
+    Returns [(name, model, nets, params, members)], nets named as in the flat
+    extracted core (op-amp nets under xa_, its ports by the core's nets), and
+    the units of a resistor chain merged into one device whose nets are the
+    chain's two ends. Repeated instances (xq2_1 to xq2_24) are one device.
+    members lists the schematic's instance paths of a device. Each net is a
+    tuple of the names it may carry.
+    """
+    subckts = read_instances(schematic)
+    if "ref_core" not in subckts or "ref_opamp" not in subckts:
+        raise ValueError("netlist: the schematic lacks ref_core or ref_opamp")
+    ports = re.search(r"^\.subckt\s+ref_opamp\s+(.*)$", schematic, re.M | re.I).group(1).lower().split()
+    opamp = [entry for entry in subckts["ref_core"] if entry[2] == "ref_opamp"]
+    if len(opamp) != 1:
+        raise ValueError("netlist: ref_core holds no single ref_opamp")
+    prefix = opamp[0][0] + "_"
+    joined = dict(zip(ports, opamp[0][1]))
+
+    def alias(net, inside):
+        if not inside:
+            return (net,)
+        if net in joined:
+            return (joined[net], prefix + net)
+        return (prefix + net,)
+
+    devices = []
+    chains = {}
+    for cell, inside in (("ref_core", False), ("ref_opamp", True)):
+        for name, nets, model, params in subckts[cell]:
+            if model == "ref_opamp":
+                continue
+            path = f"{opamp[0][0]}.{name}" if inside else name
+            if model.startswith(RESISTOR):
+                chains.setdefault(_chain_name(path), []).append((path, [alias(net, inside) for net in nets[:2]],
+                                                                 params))
+                continue
+            nets = [alias(net, inside) for net in nets]
+            merged = _chain_name(path)
+            same = [device for device in devices if device[0] == merged and device[1:4] == (model, nets, params)]
+            if same:
+                same[0][4].append(path)
+            else:
+                devices.append((merged, model, nets, params, [path]))
+
+    # a chain's ends are the nets that only one of its units touches
+    for name, units in chains.items():
+        count = {}
+        for _, pair, _ in units:
+            for net in pair:
+                count[net] = count.get(net, 0) + 1
+        ends = [net for net, seen in count.items() if seen == 1]
+        if len(ends) != 2:
+            raise ValueError(f"netlist: chain {name} has ends {ends}")
+        sizes = {(params.get("w"), params.get("l")) for _, _, params in units}
+        if len(sizes) != 1:
+            raise ValueError(f"netlist: chain {name} has units of sizes {sorted(sizes)}")
+        devices.append((name, RESISTOR, ends, units[0][2], [path for path, _, _ in units]))
+    return devices
+
+
+def core_paths(text, schematic):
+    """{device: [instance paths under the core]} for every core device in the simulated netlist.
+
+    The simulated core is either the schematic, whose instances keep their
+    names, or the flat extracted core, whose fingers and bars are found by
+    their model, size and nets. A device must be found whole: the fingers'
+    widths add up to its width and a chain has all of its units.
+    """
+    devices = schematic_devices(schematic)
+    instances = read_instances(text)
+    if "ref_core" not in instances:
+        raise ValueError("netlist: no subcircuit ref_core")
+    core = instances["ref_core"]
+    hierarchical = any(model == "ref_opamp" for _, _, model, _ in core)
+    found = {}
+    if hierarchical:
+        names = {name for name, _, _, _ in core}
+        opamp = {f"{name}.{inner}" for name, _, model, _ in core if model == "ref_opamp"
+                 for inner, _, _, _ in instances.get("ref_opamp", [])}
+        known = names | opamp
+        for name, model, nets, params, paths in devices:
+            missing = [path for path in paths if path not in known]
+            if missing:
+                raise ValueError(f"netlist: {missing[0]} is not in the simulated core")
+            found[name] = paths
+        return found
+
+    claimed = set()
+    for name, model, nets, params, members in devices:
+        units = len(members)
+        if model == RESISTOR:
+            paths = None
+            for start in nets[0]:
+                for end in nets[1]:
+                    try:
+                        paths = resistor_chain(text, start, end)
+                    except ValueError:
+                        continue
+            if paths is None or len(paths) != units:
+                raise ValueError(f"netlist: chain {name} of {units} units not found whole")
+        elif "fet" in model:
+            drain, gate, source, body = nets
+            width = params.get("w", 0.0)
+            paths, total = [], 0.0
+            for instance, inner, other, sizes in core:
+                if other != model or len(inner) != 4 or abs(sizes.get("l", -1) - params["l"]) > 1e-6:
+                    continue
+                if inner[1] not in gate or inner[3] not in body:
+                    continue
+                if not ((inner[0] in drain and inner[2] in source) or (inner[0] in source and inner[2] in drain)):
+                    continue
+                paths.append(instance)
+                total += sizes.get("w", 0.0)
+            if not paths or abs(total - width) > 1e-6 * max(width, 1.0):
+                raise ValueError(f"netlist: fingers of {name} add up to W = {total:g}, not {width:g}")
+        else:
+            paths = [instance for instance, inner, other, _ in core
+                     if other == model and len(inner) == len(nets)
+                     and all(net in names for net, names in zip(inner, nets))]
+            if len(paths) != units:
+                raise ValueError(f"netlist: {len(paths)} instances of {name}, not {units}")
+        if claimed & set(paths):
+            raise ValueError(f"netlist: {name} shares an instance with another device")
+        claimed |= set(paths)
+        found[name] = paths
+    return found

@@ -235,3 +235,48 @@ class RunDeck(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(SystemExit):
                 dcsearch.run_deck(folder, "broken", "broken\nx1 a 0 nosuch\n.control\nop\n.endc\n.end\n", announce=False)
+
+
+def sar_log(balance, threshold=0.0, bits=None, drop=None, garble=False):
+    """Echo lines of the search on operating points, for states crossing at balance."""
+    lines, code = [], 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        state0 = 0.6 + (trial - balance) * STEP / 2
+        state1 = 0.6 - (trial - balance) * STEP / 2
+        if bit != drop:
+            lines.append(f"trial {bit} {state0:.6g} {state1:.6g}")
+        if state1 - state0 > threshold:
+            code = trial
+    lines.append(f"held {0.6 + (code + 0.5 - balance) * STEP / 2:.6g}")
+    levels = bits if bits is not None else [1.8 * (code >> bit & 1) for bit in range(4, -1, -1)]
+    lines.append("bits " + " ".join(f"{level:g}" for level in levels))
+    if garble:
+        lines[1] = "trial 3 0.59x 0.61"
+    return "\n".join(lines), code
+
+
+class ParseSar(unittest.TestCase):
+    def test_replays_the_decisions(self):
+        for balance, expected in ((19.3, 19), (4.7, 4), (0.2, 0), (31.6, 31)):
+            log, code = sar_log(balance)
+            found, held = dcsearch.parse_sar(log, 1.8)
+            print(f"  balance {balance} gives code {found:05b}", file=sys.stderr)
+            self.assertEqual(found, expected)
+            self.assertEqual(found, code)
+            self.assertAlmostEqual(held, 0.6 + (code + 0.5 - balance) * STEP / 2, places=6)
+
+    def test_threshold_moves_the_code(self):
+        log, code = sar_log(19.3, threshold=2 * STEP)
+        self.assertEqual(code, 17)
+        self.assertEqual(dcsearch.parse_sar(log, 1.8, threshold=2 * STEP)[0], 17)
+
+    def test_sources_that_disagree_fail(self):
+        log, _ = sar_log(19.3, bits=[1.8, 0, 0, 1.8, 0])
+        with self.assertRaises(SystemExit):
+            dcsearch.parse_sar(log, 1.8)
+
+    def test_missing_or_garbled_trial_fails(self):
+        for log, _ in (sar_log(19.3, drop=2), sar_log(19.3, garble=True), ("", 0)):
+            with self.assertRaises(SystemExit):
+                dcsearch.parse_sar(log, 1.8)

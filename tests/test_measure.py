@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from spancal.measure import (box_tc_ppm, drop_repeated_times, figure_line,  # noqa: E402
                              middlebrook, peak_to_peak, phase_margin,
                              read_wrdata, sar_search, settle_time,
-                             sweep_spread)
+                             sweep_spread, tilt_ppm, balance, rss)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 TWO_PI = 2 * math.pi
@@ -88,6 +88,70 @@ class BoxTc(unittest.TestCase):
                           ([0, 27, 50], [0.6, -0.1, 0.6], 27)]:
             with self.subTest(t=t, v=v), self.assertRaises(ValueError):
                 box_tc_ppm(t, v, nom)
+
+
+class Tilt(unittest.TestCase):
+    T = np.arange(-40.0, 101.0, 5.0)
+
+    def test_line_both_signs(self):
+        up = tilt_ppm(self.T, 0.6 + 2e-5 * (self.T - 27))
+        down = tilt_ppm(self.T, 0.6 - 2e-5 * (self.T - 27))
+        self.assertAlmostEqual(up, 2e-5 / 0.6 * 1e6, 9)
+        self.assertAlmostEqual(down, -up, 9)
+        say("tilt of a line ppm", up)
+
+    def test_bow_has_no_tilt_and_order_does_not_matter(self):
+        # a bow symmetric about the middle of the range leaves the ends equal
+        bow = 0.6 - 1e-7 * (self.T - 30) ** 2
+        self.assertAlmostEqual(tilt_ppm(self.T, bow), 0.0, 9)
+        line = 0.6 + 1e-5 * (self.T - 27)
+        order = np.random.default_rng(2).permutation(self.T.size)
+        self.assertAlmostEqual(tilt_ppm(self.T[order], line[order]), tilt_ppm(self.T, line), 12)
+
+    def test_nominal_interpolated(self):
+        got = tilt_ppm([-40, 20, 30, 100], [0.59, 0.6, 0.61, 0.62])
+        self.assertAlmostEqual(got, 0.03 / (0.607 * 140) * 1e6, 9)
+
+    def test_bad_input_raises(self):
+        for t, v, nom in [([0, 50], [0.6], 27),
+                          ([27], [0.6], 27),
+                          ([0, 27, 27, 50], [0.6] * 4, 27),
+                          ([0, 27, 50], [0.6] * 3, 60),
+                          ([0, 27, 50], [0.6, math.nan, 0.6], 27),
+                          ([0, 27, 50], [0.6, -0.1, 0.6], 27)]:
+            with self.subTest(t=t, v=v), self.assertRaises(ValueError):
+                tilt_ppm(t, v, nom)
+
+
+class Rss(unittest.TestCase):
+    def test_known(self):
+        self.assertAlmostEqual(rss([3.0, -4.0]), 5.0, places=12)
+        self.assertEqual(rss([]), 0.0)
+
+
+class Balance(unittest.TestCase):
+    def test_crossing(self):
+        codes = np.arange(32)
+        for centre in (12.25, 3.9, 27.6):
+            found = balance(0.6 + (codes - centre) * 1e-3, 0.6 - (codes - centre) * 2e-3, codes)
+            say(f"crossing at {centre} found at", found)
+            self.assertAlmostEqual(found, centre, places=9)
+
+    def test_two_codes_extrapolate(self):
+        # a shifted device can move the crossing outside the two codes
+        found = balance([0.600, 0.603], [0.590, 0.587], [15, 16])
+        self.assertAlmostEqual(found, 15 - 10 / 6, places=9)
+
+    def test_wrong_sign_fails(self):
+        codes = np.arange(32)
+        with self.assertRaises(ValueError):
+            balance(0.6 - codes * 1e-3, 0.6 + codes * 1e-3, codes)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            balance([0.6], [0.6], [3])
+        with self.assertRaises(ValueError):
+            balance([0.6, np.nan], [0.6, 0.5], [3, 4])
 
 
 class SettleTime(unittest.TestCase):

@@ -5,7 +5,7 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from spancal.netlist import input_device, read_subckts, resistor_chain  # noqa: E402
+from spancal.netlist import core_paths, input_device, read_instances, read_subckts, resistor_chain, schematic_devices  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -24,6 +24,51 @@ class ReadSubckts(unittest.TestCase):
     def test_stray_continuation_fails(self):
         with self.assertRaises(ValueError):
             read_subckts("+ W=1\n.subckt a b\n.ends\n")
+
+
+class DeviceMap(unittest.TestCase):
+    schematic = case("netlist_map_schematic.spice")
+    extracted = case("netlist_map_extracted.spice")
+
+    def test_sizes_read(self):
+        name, nets, model, params = read_instances(self.schematic)["ref_core"][0]
+        self.assertEqual((name, params["w"], params["l"], params["nf"]), ("xma", 18.0, 20.0, 3.0))
+
+    def test_schematic_devices(self):
+        print("netlist: schematic devices with chains, repeats and op-amp nets", file=sys.stderr)
+        devices = {name: (nets, members) for name, _, nets, _, members in schematic_devices(self.schematic)}
+        self.assertEqual(devices["xq2"][1], ["xq2_1", "xq2_2"])
+        self.assertEqual(devices["xr2aa"], ([("va",), ("tapa",)], ["xr2aa_1", "xr2aa_2"]))
+        self.assertEqual(devices["xa.xmp1"][0], [("xa_d1",), ("xa_g1",), ("s1", "xa_s1"), ("xa_tail",)])
+        self.assertEqual(devices["xa.xmb1"][0][1], ("gate", "xa_bias"))
+
+    def test_schematic_paths_kept(self):
+        found = core_paths(self.schematic, self.schematic)
+        self.assertEqual(found["xma"], ["xma"])
+        self.assertEqual(found["xa.xrs1"], ["xa.xrs1"])
+        self.assertEqual(found["xq2"], ["xq2_1", "xq2_2"])
+
+    def test_extracted_fingers_found(self):
+        print("netlist: fingers, bars and repeats found in the extracted core", file=sys.stderr)
+        found = core_paths(self.extracted, self.schematic)
+        self.assertEqual(found["xma"], ["x0", "x2", "x4"])
+        self.assertEqual(found["xmb"], ["x1", "x3", "x5"])
+        self.assertEqual(found["xr2aa"], ["x7.x0", "x8.x0"])
+        self.assertEqual(found["xq1"], ["x9"])
+        self.assertEqual(found["xq2"], ["x10", "x11"])
+        self.assertEqual(found["xa.xmp1"], ["x13", "x14"])
+        self.assertEqual(found["xa.xrs1"], ["x15.x0"])
+        self.assertEqual(found["xa.xmb1"], ["x16"])
+
+    def test_missing_finger_fails(self):
+        with self.assertRaises(ValueError):
+            core_paths(self.extracted.replace("X4 va gate", "X4 vx gate"), self.schematic)
+
+    def test_missing_bar_or_repeat_fails(self):
+        with self.assertRaises(ValueError):
+            core_paths(self.extracted.replace("X8 net_3 tapa", "X8 net_3 tapx"), self.schematic)
+        with self.assertRaises(ValueError):
+            core_paths(self.extracted.replace("X11 vss vss ve2", "X11 vss vss vss"), self.schematic)
 
 
 class InputDevice(unittest.TestCase):

@@ -105,16 +105,44 @@ class Curvature(unittest.TestCase):
 
     def test_box_tc_of_both_sweeps(self):
         print("plots: box TC of a bow with R4 and a slope without", file=sys.stderr)
-        with_r4, without_r4 = plot_curvature.load_corner(self.record, "tt")
+        with_r4, without_r4, rebalanced = plot_curvature.load_corner(self.record, "tt")
         self.assertAlmostEqual(with_r4[2], 12.6786, places=3)
         self.assertAlmostEqual(without_r4[2], 1e-4 * 140 / 0.62 / 140 * 1e6, places=3)
         self.assertGreater(without_r4[1][0], without_r4[1][-1])
+
+        # the rebalanced bow falls 1.5 mV from its top at 30 C to -40 C
+        top = 0.6015 - 1.5e-3 * (3 / 70) ** 2
+        self.assertAlmostEqual(rebalanced[2], 1.5e-3 / (top * 140) * 1e6, places=3)
 
     def test_bad_corners_fail(self):
         print("plots: a short sweep, a missing sweep and a TC printed twice as large fail", file=sys.stderr)
         for corner in ("ss_cold", "ff_hot", "sf_hot", "no_corner"):
             with self.subTest(corner), self.assertRaises(ValueError):
                 plot_curvature.load_corner(self.record, corner)
+
+
+class Rebalance(unittest.TestCase):
+    def test_every_segment_of_r1_scaled(self):
+        print("plots: R1 scaled in every segment, body and head", file=sys.stderr)
+        lines = record_curvature.scale_lines(case("netlist_curvature.spice"), 0.93).splitlines()
+        self.assertEqual(len(lines), 5 * 2 * 2)
+        self.assertEqual(lines[0], "let scaled = @r.xdut.xcore.x23.x0.rhead[resistance] * 0.93")
+        self.assertEqual(lines[1], "alter @r.xdut.xcore.x23.x0.rhead[resistance] = $&scaled")
+        segments = [line.split("xcore.")[1].split(".x0.")[0] for line in lines[0::4]]
+        self.assertEqual(segments, ["x23", "x22", "x21", "x20", "x19"])
+
+    def test_short_r1_fails(self):
+        text = case("netlist_curvature.spice").replace("X21 net_42", "* X21 net_42")
+        with self.assertRaises(ValueError):
+            record_curvature.scale_lines(text, 0.93)
+
+    def test_secant_step(self):
+        # tilt falls 2 ppm/C per 1 % of R1, so zero lies at 0.95 from either order of tries
+        self.assertAlmostEqual(record_curvature.next_scale([1.0, 0.97], [10.0, 4.0]), 0.95, places=12)
+        self.assertAlmostEqual(record_curvature.next_scale([0.97, 1.0], [4.0, 10.0]), 0.95, places=12)
+        self.assertAlmostEqual(record_curvature.next_scale([0.9, 0.94], [-10.0, -2.0]), 0.95, places=12)
+        with self.assertRaises(ValueError):
+            record_curvature.next_scale([1.0, 0.9], [3.0, 3.0])
 
 
 class OpenR4(unittest.TestCase):

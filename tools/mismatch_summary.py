@@ -13,7 +13,7 @@ WINDOW_MV = (588.0, 612.0)
 CODES = 32
 
 
-def read_sample(path):
+def read_sample(path, figures=FIGURES):
     """Return the figures of one sample's command.log, or the reason there are none."""
     if not os.path.exists(path):
         return None, "no command.log"
@@ -21,7 +21,7 @@ def read_sample(path):
     with open(path) as handle:
         for line in handle:
             match = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if match and match.group(1) in FIGURES:
+            if match and match.group(1) in figures:
                 try:
                     value = float(match.group(2))
                 except ValueError:
@@ -29,18 +29,18 @@ def read_sample(path):
                 if not math.isfinite(value):
                     return None, f"{match.group(1)} is {match.group(2)}"
                 found[match.group(1)] = value
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
         return None, "missing " + ", ".join(missing)
     return found, ""
 
 
-def summary(folder, expected):
+def summary(folder, expected, names=FIGURES):
     """Return (rows of good samples, failures) for the samples 1 to expected under folder."""
     rows, failures = [], []
     for sample in range(1, expected + 1):
         path = os.path.join(folder, f"tt_sample_{sample}", "command.log")
-        figures, reason = read_sample(path)
+        figures, reason = read_sample(path, names)
         if figures is None:
             failures.append((sample, reason))
         else:

@@ -35,7 +35,8 @@ def load_corner(record, corner):
     if abs(with_r4[2] - printed) > AGREE_PPM:
         raise ValueError(f"{bench}: sweep_matched.txt gives {with_r4[2]:.3f} ppm/C, the bench printed {printed:.3f}")
     without_r4 = load_sweep(os.path.join(record, corner, "open_r4", "sweep_open.txt"))
-    return with_r4, without_r4
+    rebalanced = load_sweep(os.path.join(record, corner, "open_r4", "sweep_rebalanced.txt"))
+    return with_r4, without_r4, rebalanced
 
 
 def main():
@@ -52,18 +53,19 @@ def main():
                                 for corner in args.corners])
     except ValueError as error:
         sys.exit(f"plot_curvature: {error}")
-    for corner, (with_r4, without_r4) in curves.items():
+    for corner, (with_r4, without_r4, rebalanced) in curves.items():
         print(f"plot_curvature: {corner}, box TC {with_r4[2]:.2f} ppm/C with R4, "
-              f"{without_r4[2]:.2f} ppm/C without", flush=True)
+              f"{without_r4[2]:.2f} ppm/C with R4 open, {rebalanced[2]:.2f} ppm/C without R4 rebalanced", flush=True)
 
-    # draw each variant in its own panel, because their spans differ tenfold
+    # draw each variant in its own panel, because their spans differ
     figure, (top, bottom) = new_figure(rows=2)
-    for corner, (with_r4, without_r4) in curves.items():
+    for corner, (with_r4, without_r4, rebalanced) in curves.items():
         line, = top.plot(with_r4[0], with_r4[1] * 1e3, lw=1.2, label=f"{corner}, {with_r4[2]:.1f} ppm/C")
-        bottom.plot(without_r4[0], without_r4[1] * 1e3, lw=1.2, color=line.get_color(),
-                    label=f"{corner}, {without_r4[2]:.0f} ppm/C")
+        bottom.plot(rebalanced[0], rebalanced[1] * 1e3, lw=1.2, color=line.get_color(),
+                    label=f"{corner}, {rebalanced[2]:.1f} ppm/C")
     top.set_title("with R4 (design), matched devices", fontsize=9, loc="left")
-    bottom.set_title("without R4 (R4A and R4B open), matched devices, code searched again", fontsize=9, loc="left")
+    bottom.set_title("without R4, R1 scaled to the best first-order balance, code searched again",
+                     fontsize=9, loc="left")
     for axis in (top, bottom):
         axis.set_ylabel("VREF (mV)")
         axis.grid(True, lw=0.3)
