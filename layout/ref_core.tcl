@@ -146,7 +146,7 @@ proc draw_res {} {
     # Size the unit bar and the row
     set width 5.73
     set length 145
-    set active 86
+    set active 91
     # Keep two dummies at each end
     set dummies 2
     set bars [expr {$active + 2 * $dummies}]
@@ -183,15 +183,15 @@ proc draw_res {} {
 
     # Order groups: dummies, R3, R4A, R2, R4B, R1, dummies
     set r3 [expr {$dummies}]
-    set r4a [expr {$r3 + 15}]
+    set r4a [expr {$r3 + 16}]
     set r2 [expr {$r4a + 5}]
-    set r4b [expr {$r2 + 56}]
+    set r4b [expr {$r2 + 60}]
     set r1 [expr {$r4b + 5}]
 
     # Interleave R2 as A B B A so a gradient moves both taps alike
     set side_a {}
     set side_b {}
-    for {set k 0} {$k < 56} {incr k} {
+    for {set k 0} {$k < 60} {incr k} {
         if {($k % 4) == 0 || ($k % 4) == 3} {
             lappend side_a [expr {$r2 + $k}]
         } else {
@@ -201,7 +201,7 @@ proc draw_res {} {
 
     # Start R4A and R4B next to R2, mirrored
     set chain_r3 {}
-    for {set k 0} {$k < 15} {incr k} { lappend chain_r3 [expr {$r3 + $k}] }
+    for {set k 0} {$k < 16} {incr k} { lappend chain_r3 [expr {$r3 + $k}] }
     set chain_r4a {}
     set chain_r4b {}
     set chain_r1 {}
@@ -222,7 +222,7 @@ proc draw_res {} {
         res_tie $bar top
         res_tie $bar bottom
     }
-    res_tie [lindex $chain_r3 end] bottom
+    res_tie [lindex $chain_r3 end] top
     res_tie [lindex $side_a end] top
     res_tie [lindex $side_b end] top
 
@@ -263,8 +263,8 @@ proc draw_res {} {
 
     # Bring bottom nets up the sides to corner pads
     # Outer risers take the lower tracks, so no two metal3 runs cross.
-    set tap_a [lindex $side_a 4]
-    set tap_b [lindex $side_b 4]
+    set tap_a [lindex $side_a 2]
+    set tap_b [lindex $side_b 2]
     set nets [list \
         tapa 2 left 1.5 [list $tap_a] \
         tapb 1 left 5.0 [list $tap_b] \
@@ -296,10 +296,12 @@ proc draw_res {} {
 # PNP array
 
 # Return the device at one array position
+# Q1 is the centre 2 x 2 of a 10 x 10 with the 96 Q2 around it, and Q3 takes the
+# middle of each side of the dummy ring, so that all three share a centroid.
 proc pnp_role {column row} {
-    if {$column == 3 && $row == 3} { return Q1 }
-    if {$column == 3 && $row == 6} { return Q3 }
-    if {$column >= 1 && $column <= 5 && $row >= 1 && $row <= 5} { return Q2 }
+    if {$column in {5 6} && $row in {5 6}} { return Q1 }
+    if {[list $column $row] in {{5 0} {6 11} {0 6} {11 5}}} { return Q3 }
+    if {$column >= 1 && $column <= 10 && $row >= 1 && $row <= 10} { return Q2 }
     return dummy
 }
 
@@ -336,7 +338,7 @@ proc draw_pnp {} {
 
     # Kit array pitch, collector rings abut and nbase keeps 1.27 um
     set pitch 6.44
-    set count 7
+    set count 12
 
     # Guard ring inset by the tap implant overhang
     set edge 0.125
@@ -347,23 +349,25 @@ proc draw_pnp {} {
     for {set i 0} {$i < $count} {incr i} {
         lappend origin [expr {$start + $i * $pitch}]
     }
-    set centre [expr {[lindex $origin 3] + $half}]
+    set centre [expr {([lindex $origin 5] + [lindex $origin 6]) / 2.0 + $half}]
 
     # Place Q1 at the centre, Q2 around it, dummies and Q3 outside
     set index 0
     set spare 0
+    set q1 0
+    set q3 0
     for {set row 0} {$row < $count} {incr row} {
         for {set column 0} {$column < $count} {incr column} {
             switch [pnp_role $column $row] {
-                Q1 { set name Q1 }
-                Q3 { set name Q3 }
+                Q1 { set name Q1_[incr q1] }
+                Q3 { set name Q3_[incr q3] }
                 Q2 { set name Q2_[incr index] }
                 dummy { set name dummy_[incr spare] }
             }
             place $name sky130_fd_pr__pnp_05v5_W3p40L3p40 [grid [lindex $origin $column]] [grid [lindex $origin $row]]
         }
     }
-    puts "pnp: placed Q1, $index Q2, Q3 and $spare dummies"
+    puts "pnp: placed $q1 Q1, $index Q2, $q3 Q3 and $spare dummies"
 
     # Draw the p-tap guard ring
     set far [expr {$top - $edge - $ring}]
@@ -402,18 +406,20 @@ proc draw_pnp {} {
         }
     }
 
-    # Join the Q2 emitters row by row, split around Q1
+    # Join the Q2 emitters row by row, split around Q1, and Q1's four on one plate
     set left [expr {[lindex $origin 1] + $e1}]
-    set right [expr {[lindex $origin 5] + $e2}]
-    for {set row 1} {$row <= 5} {incr row} {
+    set right [expr {[lindex $origin 10] + $e2}]
+    for {set row 1} {$row <= 10} {incr row} {
         set y [lindex $origin $row]
-        if {$row == 3} {
-            rect metal2 $left [expr {$y + $e1}] [expr {[lindex $origin 2] + $e2}] [expr {$y + $e2}]
-            rect metal2 [expr {[lindex $origin 4] + $e1}] [expr {$y + $e1}] $right [expr {$y + $e2}]
+        if {$row in {5 6}} {
+            rect metal2 $left [expr {$y + $e1}] [expr {[lindex $origin 4] + $e2}] [expr {$y + $e2}]
+            rect metal2 [expr {[lindex $origin 7] + $e1}] [expr {$y + $e1}] $right [expr {$y + $e2}]
         } else {
             rect metal2 $left [expr {$y + $e1}] $right [expr {$y + $e2}]
         }
     }
+    rect metal2 [expr {[lindex $origin 5] + $e1}] [expr {[lindex $origin 5] + $e1}] \
+        [expr {[lindex $origin 6] + $e2}] [expr {[lindex $origin 6] + $e2}]
 
     # Tie the rows with mirrored spines and a bar above the guard ring
     set bottom [expr {[lindex $origin 1] + $e1}]
@@ -440,15 +446,29 @@ proc draw_pnp {} {
     rect via2 [expr {$x1 + 0.3}] [expr {$pad1 + 0.3}] [expr {$right - 0.3}] [expr {$pad2 - 0.3}]
     pin vss metal3 [grid $x1] [grid $pad1] [grid $right] [grid $pad2]
 
-    # Run va from Q1 and vc from Q3 up the centre column on metal3
-    set q1 [expr {[lindex $origin 3] + $half}]
-    set q3 [expr {[lindex $origin 6] + $half}]
-    rect via2 [expr {$centre - 1.2}] [expr {$q1 - 1.0}] [expr {$centre - 0.4}] [expr {$q1 + 1.0}]
-    rect metal3 [expr {$centre - 1.3}] [expr {$q1 - 1.1}] [expr {$centre - 0.3}] $pad1
+    # Run va from Q1's plate up the centre column on metal3
+    rect via2 [expr {$centre - 1.2}] [expr {$centre - 1.0}] [expr {$centre - 0.4}] [expr {$centre + 1.0}]
+    rect metal3 [expr {$centre - 1.3}] [expr {$centre - 1.1}] [expr {$centre - 0.3}] $pad1
     pin va metal3 [grid [expr {$centre - 2.9}]] [grid $pad1] [grid [expr {$centre - 0.3}]] [grid $pad2]
-    rect via2 [expr {$centre + 0.4}] [expr {$q3 - 1.0}] [expr {$centre + 1.2}] [expr {$q3 + 1.0}]
-    rect metal3 [expr {$centre + 0.3}] [expr {$q3 - 1.1}] [expr {$centre + 1.3}] $pad1
-    pin vc metal3 [grid [expr {$centre + 0.3}]] [grid $pad1] [grid [expr {$centre + 2.9}]] [grid $pad2]
+
+    # Join the four Q3 on a metal3 path round the ring, from the left one down, along
+    # the bottom, up the right side and back along the top to the top one, clear of va
+    set points {}
+    foreach {column row} {0 6 0 0 5 0 11 0 11 5 11 11 6 11} {
+        set x [expr {[lindex $origin $column] + $half}]
+        set y [expr {[lindex $origin $row] + $half}]
+        lappend points $x $y
+        if {[pnp_role $column $row] eq "Q3"} {
+            rect via2 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        }
+    }
+    for {set k 0} {$k + 3 < [llength $points]} {incr k 2} {
+        lassign [lrange $points $k [expr {$k + 3}]] x1 y1 x2 y2
+        rect metal3 [expr {min($x1, $x2) - 0.9}] [expr {min($y1, $y2) - 0.9}] [expr {max($x1, $x2) + 0.9}] [expr {max($y1, $y2) + 0.9}]
+    }
+    set xq3 [expr {[lindex $origin 6] + $half}]
+    rect metal3 [expr {$xq3 - 0.9}] [expr {[lindex $origin 11] + $half}] [expr {$xq3 + 0.9}] $pad1
+    pin vc metal3 [grid [expr {$xq3 - 1.3}]] [grid $pad1] [grid [expr {$xq3 + 1.3}]] [grid $pad2]
 
     puts "pnp: ref_pnp is [grid $top] x [grid $pad2] um"
 }
@@ -487,6 +507,34 @@ proc mirror_fet {name x w l drain gate} {
     via2 $x $yg
 }
 
+# one stack of two PFETs in series (nf 2, gates joined): the outer source on the
+# ring, the middle diffusion and the drain up on metal2 to their tracks. It sits
+# higher by its extra width, so that its ring lies on the row's vdd rail.
+proc mirror_stack {name x w l drain gate mid} {
+    global mirror_track
+    set lift [expr {($w - 6.0) / 2.0}]
+    place $name sky130_fd_pr__pfet_01v8_lvt $x $lift -orient 0 w $w l $l nf 2 topc 1 botc 0 viagb 100
+    set pitch [expr {$l + 0.29}]
+    set yc [expr {$lift - 0.18}]
+    set xs [expr {$x - $pitch}]
+    set xd [expr {$x + $pitch}]
+    set ybot [expr {$yc - $w/2.0}]
+    set ygate [expr {$yc + $w/2.0 + 0.32}]
+    set yring [expr {$ybot - 0.475}]
+    rect metal1 [expr {$xs-0.115}] $yring [expr {$xs+0.115}] $ybot
+
+    # both gates on one bar
+    set g1 [expr {$x - $pitch/2.0}]
+    set g2 [expr {$x + $pitch/2.0}]
+    rect metal1 [expr {$g1-0.145}] [expr {$ygate-0.145}] [expr {$g2+0.145}] [expr {$ygate+0.145}]
+    foreach {net xcol ycol} [list $drain $xd $yc $mid $x $yc $gate $g1 $ygate] {
+        set y [dict get $mirror_track $net]
+        via1 $xcol $ycol
+        rect metal2 [expr {$xcol-0.16}] $ycol [expr {$xcol+0.16}] $y
+        via2 $xcol $y
+    }
+}
+
 proc draw_mirror {} {
     global mirror_track
     load ref_mirror -force
@@ -494,21 +542,29 @@ proc draw_mirror {} {
     snap internal
 
     # nets on metal3 tracks above the row, each a port along its whole length
-    set mirror_track [dict create gate 6 og 8 va 10 vb 12 vref 14 vc 16]
+    # The stacks' middle nodes have tracks of their own, local to the row.
+    set mirror_track [dict create gate 8 og 10 va 12 vb 14 vref 16 vc 18 ma_mid 20 mb_mid 22 mo_mid 24 mc_mid 26]
 
-    # D MM A B O O A B B O A MC D: A at 1 5 9, B at 2 6 7, OUT at 3 4 8
+    # D MM A B O O A B B O A MC MC MM D: A at 1 5 9, B at 2 6 7, OUT at 3 4 8, each a stack
     set row {
-        {dl vdd vdd 6 20} {mm gate gate 6 10}
-        {ma1 va gate 6 20} {mb1 vb gate 6 20} {mo1 vref og 6 20} {mo2 vref og 6 20}
-        {ma2 va gate 6 20} {mb2 vb gate 6 20} {mb3 vb gate 6 20} {mo3 vref og 6 20}
-        {ma3 va gate 6 20} {mc vc gate 5.75 10} {dr vdd vdd 6 20}
+        {dl vdd vdd 6 20} {mm1 gate gate 6 10}
+        {ma1 va gate 8.5 14 ma_mid} {mb1 vb gate 8.5 14 mb_mid} {mo1 vref og 8.5 14 mo_mid} {mo2 vref og 8.5 14 mo_mid}
+        {ma2 va gate 8.5 14 ma_mid} {mb2 vb gate 8.5 14 mb_mid} {mb3 vb gate 8.5 14 mb_mid} {mo3 vref og 8.5 14 mo_mid}
+        {ma3 va gate 8.5 14 ma_mid} {mc1 vc gate 8.35 14 mc_mid} {mc2 vc gate 8.35 14 mc_mid}
+        {mm2 gate gate 6 10} {dr vdd vdd 6 20}
     }
     set x 0
     foreach dev $row {
-        lassign $dev name drain gate w l
-        set half [expr {$l/2.0 + 0.98}]
-        set x [expr {$x + $half}]
-        mirror_fet $name $x $w $l $drain $gate
+        lassign $dev name drain gate w l mid
+        if {$mid eq ""} {
+            set half [expr {$l/2.0 + 0.98}]
+            set x [expr {$x + $half}]
+            mirror_fet $name $x $w $l $drain $gate
+        } else {
+            set half [expr {$l + 1.125}]
+            set x [expr {$x + $half}]
+            mirror_stack $name $x $w $l $drain $gate $mid
+        }
         set x [expr {$x + $half}]
     }
     set xend $x
@@ -522,7 +578,7 @@ proc draw_mirror {} {
     }
 
     # OUT gate cap: 8 fingers, turned over so that its gates face the tracks
-    set yrow 24
+    set yrow 34
     set l 20
     set nf 8
     set wf 5.0
@@ -745,26 +801,28 @@ proc draw_opamp {} {
     snap internal
 
     # set the floorplan, caps at the bottom and the tail source on top
-    set W 265.0
-    set H 120.0
+    # the second stage's 10.25 um fingers raise every row above it by 5.13 um
+    set rise 5.13
+    set W 268.8
+    set H [expr {120.0 + $rise}]
     set xc 121.0
     set pitch 51.8
     set rx1 [expr {$xc - 118.2}]
     set rx2 [expr {$xc + 118.2}]
     set ycap 14.05
-    set yM2 31.9
-    set yL 39.0
-    set yMN 47.4
-    set yI 55.0
-    set yP 64.6
-    set yt2 71.41
-    set yt1 113.25
-    set ypad 116.45
-    set yswap 69.3
-    set yswapb 70.1
+    set yM2 [expr {31.9 + $rise / 2.0}]
+    set yL [expr {39.0 + $rise}]
+    set yMN [expr {47.4 + $rise}]
+    set yI [expr {55.0 + $rise}]
+    set yP [expr {64.6 + $rise}]
+    set yt2 [expr {71.41 + $rise}]
+    set yt1 [expr {113.25 + $rise}]
+    set ypad [expr {116.45 + $rise}]
+    set yswap [expr {69.3 + $rise}]
+    set yswapb [expr {70.1 + $rise}]
     set xrz [expr {$rx2 + 6.495}]
     set xrn [expr {$xrz + 8.805}]
-    set xr2d [expr {$xrn + 4.5}]
+    set xr2d [expr {$xrn + 6.39}]
     set xpad [expr {$xr2d + 3.25}]
     set centres [list [expr {$xc - 1.5 * $pitch}] [expr {$xc - 0.5 * $pitch}] \
         [expr {$xc + 0.5 * $pitch}] [expr {$xc + 1.5 * $pitch}]]
@@ -812,8 +870,8 @@ proc draw_opamp {} {
     opamp_end_dummies mn $t $xc $yMN 12 4 1 $pitch
     opamp_h metal2 [dict get $load d1] $a1 $a2
     opamp_h metal2 [dict get $load d2] $b1 $b2
-    opamp_h metal2 [dict get $load n1] $a1 [opamp_rbar $xrn 1.41 2 0]
-    opamp_h metal2 [dict get $load n2] $b1 [opamp_rbar $xrn 1.41 2 1]
+    opamp_h metal2 [dict get $load n1] $a1 [opamp_rbar $xrn 1.41 4 1]
+    opamp_h metal2 [dict get $load n2] $b1 [opamp_rbar $xrn 1.41 4 2]
     opamp_ring p $rx1 [expr {$yMN - 4.16}] $rx2 [expr {$yMN + 3.89}]
 
     # drop the pair drains onto the load at every piece centre
@@ -821,20 +879,20 @@ proc draw_opamp {} {
         opamp_riser $x [list [dict get $pair d$side] [dict get $load d$side]]
     }
 
-    # Split the second stage into 5.12 and 5.13 um fingers, because the kit grid has no 5.125.
+    # place the second stage in two halves of 8 fingers
     set xl [expr {$xc - [opamp_half 12 8] - 0.5}]
     set xr [expr {$xc + [opamp_half 12 8] + 0.5}]
-    opamp_fet m2_1 $t $xl $yM2 5.12 12 8
-    opamp_fet m2_2 $t $xr $yM2 5.13 12 8
+    opamp_fet m2_1 $t $xl $yM2 10.25 12 8
+    opamp_fet m2_2 $t $xr $yM2 10.25 12 8
     set stage [dict create out [expr {$yM2 + 1.2}] n3 [expr {$yM2 - 1.2}]]
     opamp_taps $xl 12 8 n3 out $stage
     opamp_taps $xr 12 8 n3 out $stage
     set x1 [opamp_col $xl 12 8 0]
     set x2 [opamp_col $xr 12 8 8]
-    set yx [opamp_bar $t [expr {$x1 + 0.165}] [expr {$x2 - 0.165}] [expr {$yM2 + 0.005}] 5.12 1]
+    set yx [opamp_bar $t [expr {$x1 + 0.165}] [expr {$x2 - 0.165}] [expr {$yM2 + 0.005}] 10.25 1]
     opamp_h metal2 [dict get $stage out] $x1 $xpad 0.6
     opamp_h metal2 [dict get $stage n3] $x1 $xr2d 0.6
-    opamp_ring p $rx1 [expr {$yM2 - 3.46}] $rx2 [expr {$yM2 + 3.73}]
+    opamp_ring p $rx1 [expr {$yM2 - 3.46 - $rise / 2.0}] $rx2 [expr {$yM2 + 3.73 + $rise / 2.0}]
 
     # place the input swap, mirrored about the centre
     set t nfet_01v8
@@ -855,11 +913,11 @@ proc draw_opamp {} {
     # route the inputs to pads on the left edge
     opamp_h metal2 $yinp 3.75 [lindex $p3 0] 0.4
     opamp_h metal2 $yinn 3.75 [lindex $p4 1] 0.4
-    opamp_v metal2 3.75 $yinn 49.6 0.4
+    opamp_v metal2 3.75 $yinn [expr {49.6 + $rise}] 0.4
     opamp_v2 3.75 $yinp
     opamp_pad inp 3.75 [expr {$yinp + 0.25}]
-    opamp_v2 3.75 49.6
-    opamp_pad inn 3.75 49.6
+    opamp_v2 3.75 [expr {49.6 + $rise}]
+    opamp_pad inn 3.75 [expr {49.6 + $rise}]
 
     # place the load swap and output select
     lassign [opamp_quad {mso2 msl1 msl2 mso1} $t $xc $yL] p2 p1 p3 p4
@@ -942,23 +1000,29 @@ proc draw_opamp {} {
     # place the load and second-stage degeneration, vss ends on the ring below
     set yrn 39.35
     set yr2d 24.55
-    opamp_res rn 1p41 $xrn $yrn 70.5 2
+    # RN is two 70.5 um bars in series a side, joined at the top and tapped at the bottom
+    opamp_res rn 1p41 $xrn $yrn 70.5 4
     opamp_res r2d 1p41 $xr2d $yr2d 40.9 1
-    set ends [list [opamp_rbar $xrn 1.41 2 0] [opamp_rbar $xrn 1.41 2 1] $xr2d]
+    set ends [list [opamp_rbar $xrn 1.41 4 0] [opamp_rbar $xrn 1.41 4 3] $xr2d]
     foreach x $ends {
         rect metal1 [expr {$x - 0.5}] 0.1 [expr {$x + 0.5}] [opamp_rhead $yrn 70.5 -1]
     }
     set yh [opamp_rhead $yrn 70.5 1]
-    foreach x [lrange $ends 0 1] net {n1 n2} {
-        opamp_v1 $x $yh
-        opamp_riser $x [list $yh [dict get $load $net]]
+    set yl [opamp_rhead $yrn 70.5 -1]
+    foreach bars {{0 1} {3 2}} net {n1 n2} {
+        lassign $bars outer inner
+        rect metal1 [expr {min([opamp_rbar $xrn 1.41 4 $outer], [opamp_rbar $xrn 1.41 4 $inner]) - 0.3}] [expr {$yh - 0.5}] \
+            [expr {max([opamp_rbar $xrn 1.41 4 $outer], [opamp_rbar $xrn 1.41 4 $inner]) + 0.3}] [expr {$yh + 0.5}]
+        set x [opamp_rbar $xrn 1.41 4 $inner]
+        opamp_v1 $x $yl
+        opamp_riser $x [list $yl [dict get $load $net]]
     }
     set yh [opamp_rhead $yr2d 40.9 1]
     opamp_v1 $xr2d $yh
     opamp_riser $xr2d [list $yh [dict get $stage n3]]
 
     # place the source resistors, s1 and s2 below, tail above
-    set yrs 65.8
+    set yrs [expr {65.8 + $rise}]
     opamp_res rs 1p41 $xrz $yrs 12.5 2
     foreach k {0 1} net {s1 s2} {
         set x [opamp_rbar $xrz 1.41 2 $k]
@@ -1041,7 +1105,7 @@ proc draw_opamp {} {
     # place the tail bias chain, diode MB2 and copy MB3 degenerated like the load
     set t nfet_01v8
     set xrb 5.0
-    set yrb 93.0
+    set yrb [expr {93.0 + $rise}]
     set xmb3 12.5
     set xmb2 23.0
     opamp_res rb 0p69 $xrb $yrb 34.5 2
@@ -1066,39 +1130,39 @@ proc draw_opamp {} {
     opamp_v1 [opamp_col $xmb2 8 1 0] [expr {$ylo - 0.4}]
     opamp_h metal2 [expr {$ylo - 0.4}] [opamp_rbar $xrb 0.69 2 0] [opamp_col $xmb2 8 1 0] 0.5
     rect metal1 [opamp_rbar $xrb 0.69 2 0] [expr {$yhi - 0.5}] [opamp_rbar $xrb 0.69 2 1] [expr {$yhi + 0.5}]
-    rect metal1 [expr {$xrb - 0.4}] $yhi [expr {$xrb + 0.4}] 113.0
+    rect metal1 [expr {$xrb - 0.4}] $yhi [expr {$xrb + 0.4}] [expr {113.0 + $rise}]
 
     # place the swap inverter, its pfet in a small vdd well
     set xi 32.0
-    set p1 [opamp_switch mis1 pfet_01v8 $xi 92.0 1]
-    set p2 [opamp_switch mis2 $t $xi 84.0 0.5]
-    opamp_ring n [expr {$xi - 2.1}] 90.5 [expr {$xi + 2.1}] 94.17
-    rect metal1 [expr {$xi + 1.3}] 91.84 [expr {$xi + 2.0}] 92.16
-    rect metal1 [expr {$xi + 1.3}] 83.84 [expr {$xi + 4.2}] 84.16
-    opamp_v metal2 [lindex $p1 0] 84.0 92.0 0.4
-    opamp_riser [lindex $p1 0] [list 84.0 $yswapb]
+    set p1 [opamp_switch mis1 pfet_01v8 $xi [expr {92.0 + $rise}] 1]
+    set p2 [opamp_switch mis2 $t $xi [expr {84.0 + $rise}] 0.5]
+    opamp_ring n [expr {$xi - 2.1}] [expr {90.5 + $rise}] [expr {$xi + 2.1}] [expr {94.17 + $rise}]
+    rect metal1 [expr {$xi + 1.3}] [expr {91.84 + $rise}] [expr {$xi + 2.0}] [expr {92.16 + $rise}]
+    rect metal1 [expr {$xi + 1.3}] [expr {83.84 + $rise}] [expr {$xi + 4.2}] [expr {84.16 + $rise}]
+    opamp_v metal2 [lindex $p1 0] [expr {84.0 + $rise}] [expr {92.0 + $rise}] 0.4
+    opamp_riser [lindex $p1 0] [list [expr {84.0 + $rise}] $yswapb]
     opamp_riser $xi [list $yswap [lindex $p2 2] [lindex $p1 2] $ypad]
-    opamp_v12 [expr {$xi + 1.5}] 94.085
-    opamp_riser [expr {$xi + 1.5}] [list 94.085 $ytop]
+    opamp_v12 [expr {$xi + 1.5}] [expr {94.085 + $rise}]
+    opamp_riser [expr {$xi + 1.5}] [list [expr {94.085 + $rise}] $ytop]
     opamp_h metal2 $yswap $xi [expr {$xc - 7.0}] 0.4
     opamp_h metal2 $yswapb [lindex $p1 0] [expr {$xc + 7.0}] 0.4
     opamp_pad swap $xi $ypad
-    opamp_ring p 2.9 72.2 [expr {$xi + 4.3}] 113.1
+    opamp_ring p 2.9 [expr {72.2 + $rise}] [expr {$xi + 4.3}] [expr {113.1 + $rise}]
 
     # tie the inner vss rings to the edge ring
-    foreach y [list $yM2 $yMN 90.0] {
+    foreach y [list $yM2 $yMN [expr {90.0 + $rise}]] {
         rect metal1 0.1 [expr {$y - 0.2}] 3.07 [expr {$y + 0.2}]
     }
-    opamp_v12 9.25 113.015
-    opamp_riser 9.25 [list 113.015 $ypad]
+    opamp_v12 9.25 [expr {113.015 + $rise}]
+    opamp_riser 9.25 [list [expr {113.015 + $rise}] $ypad]
     opamp_pad vss 9.25 $ypad
 
     # put the trim taps and the output on the right edge
     opamp_v2 $xpad [dict get $pair s1]
     opamp_pad s1 $xpad [dict get $pair s1]
-    opamp_v metal2 $xpad [dict get $pair s2] 62.75 0.4
-    opamp_v2 $xpad 62.75
-    opamp_pad s2 $xpad 62.75
+    opamp_v metal2 $xpad [dict get $pair s2] [expr {62.75 + $rise}] 0.4
+    opamp_v2 $xpad [expr {62.75 + $rise}]
+    opamp_pad s2 $xpad [expr {62.75 + $rise}]
     opamp_v2 $xpad [dict get $stage out]
     opamp_pad out $xpad [dict get $stage out]
     return
@@ -1177,11 +1241,11 @@ proc draw_core {} {
     box 0 0 0 0
     getcell ref_res child 0 0 parent {*}$res_at
     getcell ref_mirror child 0 0 parent {*}$mirror_at
-    set pnp_at [list 292 [expr {$upper_y + 2}]]
+    set pnp_at [list 424 [expr {$upper_y + 2}]]
     getcell ref_pnp child 0 0 parent {*}$pnp_at
 
     # op-amp upside down, so that its supply and bias pads face the channel
-    set opamp_at [list 358 [expr {$upper_y + 1}]]
+    set opamp_at [list 521 [expr {$upper_y + 1}]]
     getcell ref_opamp v child 0 $opamp_height parent {*}$opamp_at
 
     # drops from the resistor and PNP pads

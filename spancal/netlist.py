@@ -160,11 +160,14 @@ def schematic_devices(schematic):
                 continue
             nets = [alias(net, inside) for net in nets]
             merged = _chain_name(path)
-            same = [device for device in devices if device[0] == merged and device[1:4] == (model, nets, params)]
-            if same:
-                same[0][4].append(path)
+            named = [device for device in devices if device[0] == merged]
+            if named and named[0][1:4] == (model, nets, params):
+                named[0][4].append(path)
             else:
-                devices.append((merged, model, nets, params, [path]))
+                # a stack of devices in series keeps each device's own name
+                if named:
+                    devices[devices.index(named[0])] = (named[0][4][0],) + named[0][1:]
+                devices.append((merged if not named else path, model, nets, params, [path]))
 
     # a chain's ends are the nets that only one of its units touches
     for name, units in chains.items():

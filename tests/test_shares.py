@@ -21,7 +21,7 @@ def say(text):
 class Groups(unittest.TestCase):
     def test_names(self):
         for name, group in (("xa.xmp1", "opamp_pair"), ("xa.xmn2", "opamp_load"), ("xa.xrn1", "opamp_load"),
-                            ("xma", "ab_mirror"), ("xmb", "ab_mirror"), ("xmo", "out_mirror"),
+                            ("xma", "ab_mirror"), ("xmb_2", "ab_mirror"), ("xmo", "out_mirror"), ("xmo_1", "out_mirror"),
                             ("xmm", "master_and_c"), ("xq2", "q2"), ("xr2ba", "r2"), ("xr4b", "r4"),
                             ("xtrim.xmsink4a", "trim_dac"), ("xcmp.xm1", "comparator"), ("xhold.xch", "hold_pair"),
                             ("xa.xrs2", "opamp_sources"), ("xa.xmsl1", "swap_switches"), ("xro", "out_filter")):
