@@ -16,7 +16,7 @@ from spancal.netlist import PFET, input_device, resistor_chain  # noqa: E402
 BITS = 5
 CODES = 2 ** BITS
 MID_CODE = 0b10000
-R2B_UNITS = 23
+R2B_UNITS = 27
 SEARCH_TEMP = 27
 SWEEP_SPREAD = 20e-6
 REPEAT_TOLERANCE = 1e-6

@@ -543,7 +543,10 @@ proc draw_mirror {} {
 
     # nets on metal3 tracks above the row, each a port along its whole length
     # The stacks' middle nodes have tracks of their own, local to the row.
-    set mirror_track [dict create gate 8 og 10 va 12 vb 14 vref 16 vc 18 ma_mid 20 mb_mid 22 mo_mid 24 mc_mid 26]
+    set mirror_track [dict create gate 8 og 10 va 12 vb 14 vref 16 vc 18 ma_mid 22 mb_mid 24 mo_mid 26 mc_mid 28]
+
+    # vdd tracks either side of the middle nodes, which follow vdd's edges
+    set shields {20 30}
 
     # D MM A B O O A B B O A MC MC MM D: A at 1 5 9, B at 2 6 7, OUT at 3 4 8, each a stack
     set row {
@@ -576,9 +579,12 @@ proc draw_mirror {} {
     dict for {net y} $mirror_track {
         rect metal3 -2 [expr {$y-0.3}] $xend [expr {$y+0.3}]
     }
+    foreach y $shields {
+        rect metal3 -2 [expr {$y-0.3}] $xend [expr {$y+0.3}]
+    }
 
     # OUT gate cap: 8 fingers, turned over so that its gates face the tracks
-    set yrow 34
+    set yrow 38
     set l 20
     set nf 8
     set wf 5.0
@@ -603,6 +609,7 @@ proc draw_mirror {} {
     via1 $xvdd [expr {$yring}]
     via1 $xvdd -3.6
     rect metal2 [expr {$xvdd-0.16}] -3.6 [expr {$xvdd+0.16}] $yring
+    foreach y $shields { via2 $xvdd $y }
 
     # 100 kOhm filter, four bars turned flat and snaked
     set xro [expr {$xco + $nf*$pitch/2.0 + 33}]
