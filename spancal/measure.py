@@ -165,6 +165,23 @@ def settle_time(time, values, final, tolerance, start=0.0):
     return float(max(tc, start))
 
 
+def crossings(time, values, threshold):
+    """(times, signs) where values cross threshold, +1 rising and -1 falling.
+
+    A sample at the threshold counts as above it, and each crossing is
+    interpolated linearly between its two samples. A waveform that never
+    crosses is an error.
+    """
+    t, v = _waveform(time, values)
+    level = _number(threshold, "threshold")
+    above = v >= level
+    k = np.flatnonzero(above[1:] != above[:-1])
+    if k.size == 0:
+        raise ValueError(f"never crosses {level}")
+    times = t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+    return times, np.where(above[k + 1], 1, -1)
+
+
 def peak_to_peak(time, values, start, stop):
     """Max minus min over start <= t <= stop, including the values
     interpolated at start and stop."""
