@@ -221,6 +221,15 @@ module tb_ref_cal;
         reset_seen      = 1'b0;
     end
 
+    // outputs must stay at the wait values while ready chatters
+    bit chattering = 1'b0;
+
+    always @(posedge clk) begin
+        #5;
+        if (chattering && !at_wait_values())
+            fail("outputs left the wait while ready chattered");
+    end
+
     task automatic wait_for_done(output bit finished);
         finished = 1'b0;
         for (int count = 0; count < DONE_TIMEOUT && !finished; count++) begin
@@ -259,6 +268,39 @@ module tb_ref_cal;
         repeat (clocks) @(posedge clk);
         #211 ready = 1'b1;
         ready_cycle = cycle;
+    endtask
+
+    // Pulses of ready before it settles high, as a start-up without hysteresis
+    // gives them. Some are shorter than a clock, some a few clocks long, and
+    // every low gap spans a rising edge, so the synchroniser sees the last rise.
+    task automatic chatter_ready();
+        chattering = 1'b1;
+
+        // shorter than a clock, between two rising edges
+        @(posedge clk);
+        #100 ready = 1'b1;
+        #250 ready = 1'b0;
+        repeat (2) @(posedge clk);
+
+        // shorter than a clock, across one rising edge
+        #300 ready = 1'b1;
+        #300 ready = 1'b0;
+        repeat (3) @(posedge clk);
+
+        // a few clocks long
+        #211 ready = 1'b1;
+        repeat (4) @(posedge clk);
+        #150 ready = 1'b0;
+        repeat (2) @(posedge clk);
+        #211 ready = 1'b1;
+        repeat (2) @(posedge clk);
+        #150 ready = 1'b0;
+
+        // low across one rising edge, then high for good
+        @(posedge clk);
+        #300 ready = 1'b1;
+        ready_cycle = cycle;
+        chattering  = 1'b0;
     endtask
 
     // check the final code, the residual after the half step and the wait
@@ -435,6 +477,20 @@ module tb_ref_cal;
             else
                 $display("case %-16s code %b held with ready low", "ready_after_done", code);
         end
+
+        $display("tb_ref_cal: ready chatters before it settles high");
+        offset            = 4.6;
+        comparator_offset = 0.4e-3;
+        ready             = 1'b0;
+        strobe_count      = 0;
+        assert_reset(4);
+        chatter_ready();
+        if (strobe_count != 0)
+            fail("chatter: strobe while ready chattered");
+        wait_for_done(finished);
+        if (!finished)
+            fail("chatter: done never rose");
+        check_result("chatter", 4.6);
 
         repeat (3) @(posedge clk);
         $display("tb_ref_cal: %0d cycles simulated", cycle);
