@@ -44,9 +44,10 @@ xcload_adverse1_slow vref_adverse1_slow 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 M
 
 .control
 set num_threads=1
-save v(vref_reset_fast) v(vref_reset_slow) v(vref_adverse0_fast) v(vref_adverse0_slow) v(vref_adverse1_fast) v(vref_adverse1_slow) @m.xreset_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xreset_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse0_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse0_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse1_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse1_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id]
+save v(ready_reset_fast) v(ready_reset_slow) v(ready_adverse0_fast) v(ready_adverse0_slow) v(ready_adverse1_fast) v(ready_adverse1_slow) v(vref_reset_fast) v(vref_reset_slow) v(vref_adverse0_fast) v(vref_adverse0_slow) v(vref_adverse1_fast) v(vref_adverse1_slow) @m.xreset_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xreset_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse0_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse0_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse1_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse1_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id]
 tran 20n 1.1m 0 200n
 wrdata startup_vref.txt v(vref_reset_fast) v(vref_reset_slow) v(vref_adverse0_fast) v(vref_adverse0_slow) v(vref_adverse1_fast) v(vref_adverse1_slow)
+wrdata startup_ready.txt v(ready_reset_fast) v(ready_reset_slow) v(ready_adverse0_fast) v(ready_adverse0_slow) v(ready_adverse1_fast) v(ready_adverse1_slow)
 wrdata startup_kick.txt @m.xreset_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xreset_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse0_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse0_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse1_fast.xstart.xmk.msky130_fd_pr__nfet_01v8[id] @m.xadverse1_slow.xstart.xmk.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end
