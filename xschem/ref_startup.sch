@@ -176,7 +176,7 @@ T {MG: lets MC charge the timer only} 1480 560 0 0 0.25 0.25 {}
 T {while starved is low} 1480 580 0 0 0.25 0.25 {}
 T {MC: 0.3 uA, W and L of the core mirrors'} 1480 620 0 0 0.25 0.25 {}
 T {fingers so the copy follows the corners} 1480 640 0 0 0.25 0.25 {}
-T {CT1, CT2: 2.4 pF, 5.5 to 7 us from release} 1480 680 0 0 0.25 0.25 {}
+T {CT1, CT2: 2.8 pF, 5.5 to 8.5 us from release} 1480 680 0 0 0.25 0.25 {}
 T {to ready, longer than the core's settling} 1480 700 0 0 0.25 0.25 {}
 T {MX: holds the timer empty while kick is high} 1480 740 0 0 0.25 0.25 {}
 T {MF: holds the timer full once it crosses,} 1480 780 0 0 0.25 0.25 {}
@@ -242,8 +242,8 @@ C {lab_wire.sym} 1580 160 0 0 {name=l29 sig_type=std_logic lab=feed}
 C {lab_pin.sym} 1540 220 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1540 450 0 0 {name=l31 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1700 220 0 0 {name=l32 sig_type=std_logic lab=timer_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 420 0 0 {name=CT1 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24.5 L=24.5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 420 0 0 {name=CT2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24.5 L=24.5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 420 0 0 {name=CT1 model=cap_mim_m3_1 spiceprefix=X MF=1 W=26.5 L=26.5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 420 0 0 {name=CT2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=26.5 L=26.5}
 C {lab_wire.sym} 1780 340 0 0 {name=l33 sig_type=std_logic lab=timer}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=MIP model=pfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.42 L=1}
 C {lab_pin.sym} 2140 250 0 1 {name=l34 sig_type=std_logic lab=vdd}
