@@ -48,22 +48,11 @@ xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W={cside} L={cside} MF=1
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) i(vsup) v(ready) v(swap) v(strobe) v(cmp)
-tran 5n 1.1m 0 20n
-wrdata calibrate.txt v(vref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+save v(vref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(sample) v(track) i(vsup)
+tran 5n 1.13m 0 20n
 
-* final VREF and supply current after calibration
-let vfinal = -1
-let isup = 1
-meas tran vfinal avg v(vref) from=1.095m to=1.1m
-meas tran isup avg i(vsup) from=1.095m to=1.1m
-if vfinal lt 0 | isup gt 0
-  echo "calibrate: final VREF or supply current not measured"
-  quit 1
-end
-let vref_v = vfinal
-let idd_ua = -isup * 1e6
-echo "vref_v = $&vref_v"
-echo "idd_ua = $&idd_ua"
+* VREF, supply current and the hold switches are read by the post
+wrdata calibrate.txt v(vref) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+wrdata calibrate_hold.txt v(vref) v(done) v(sample) v(track) i(vsup)
 .endc
 .end
