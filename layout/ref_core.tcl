@@ -1162,7 +1162,10 @@ proc draw_core {} {
     # floorplan: the resistor row below, a channel, then mirror, PNPs and op-amp
     set res_at {0 0}
     set channel_y 166
-    set nets {vss vdd va vb vc ve2 tapa tapb vref gate drive swap s1 s2}
+
+    # Swap runs beside vss only. Beside drive and s1 its edges kicked the loop
+    # through about 27 fF each and left VREF ringing at every swap.
+    set nets {swap vss vdd va vb vc ve2 tapa tapb vref gate drive s1 s2}
     set track [dict create]
     set y $channel_y
     foreach net $nets {
