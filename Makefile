@@ -8,7 +8,7 @@ SHELL := /bin/bash
 CELLS := ref_core ref_opamp ref_trimdac ref_startup ref_hold ref_comparator
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic layout model sim test unit signoff mismatch-long model-calibration clean
+.PHONY: all netlists logic layout model sim test unit signoff mismatch-long model-calibration transient-calibration clean
 
 all: netlists logic layout model
 
@@ -94,6 +94,14 @@ MODEL_FIT_RUN := build/model_calibration_fit/spec/model/tt
 model-calibration: all build/.requirements
 	signoff sim signoff/spancal_ref.toml model --corner tt --out build/model_calibration_fit
 	$(PYTHON) records/model_calibration.py --samples $(CALIBRATION_SAMPLES) --jobs $(JOBS) --fit-log $(MODEL_FIT_RUN)/command.log --out build/model_calibration | tee build/model_calibration.log
+
+# transient calibration of mismatch samples against their DC search, outside CI
+TRANSIENT_SAMPLES ?= 5
+TRANSIENT_RUN := build/transient_calibration
+
+transient-calibration: all build/.requirements
+	signoff sim records/transient_calibration.toml transient --corner tt --samples $(TRANSIENT_SAMPLES) -j 2 --out $(TRANSIENT_RUN) | tee $(TRANSIENT_RUN).log
+	$(PYTHON) records/transient_calibration.py --summary $(TRANSIENT_RUN)/spec/transient --samples $(TRANSIENT_SAMPLES) | tee $(TRANSIENT_RUN).md
 
 # datasheet plots, remade from recorded runs into build/plots
 PLOTS := build/plots
