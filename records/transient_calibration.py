@@ -33,7 +33,7 @@ DUT_LINES = ("xdut ", "xcload ")
 BENCH_DROPS = (".include $ROOT/spice/ref_analog.sp", "* the IP and its load", ".param cload", ".param cside",
                "xdut ", "xcload ")
 
-SUMMARY_FIGURES = ("dc_code", "tran_code", "dc_margin_codes", "vref_v", "done_us", "vref_motion_mv",
+SUMMARY_FIGURES = ("dc_code", "tran_code", "dc_margin_codes", "dc_vref_mv", "vref_v", "done_us", "vref_motion_mv",
                    "die_devices", "code_match")
 
 
@@ -239,9 +239,9 @@ def main_sample():
 
 def summary(folder, samples):
     """Return the record's table lines and the number of samples that failed or disagree."""
-    lines = ["| sample | DC code | transient code | closest DC decision (codes) | VREF (V) | done (us) "
+    lines = ["| sample | DC code | transient code | closest DC decision (codes) | VREF, DC (V) | VREF (V) | done (us) "
              "| motion (mV) | devices drawn alike | verdict |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|"]
     bad = 0
     for sample in range(1, samples + 1):
         path = os.path.join(folder, f"tt_sample_{sample}", "command.log")
@@ -252,7 +252,7 @@ def summary(folder, samples):
             if missing:
                 raise ValueError("missing " + ", ".join(missing))
         except (OSError, ValueError) as error:
-            lines.append(f"| {sample} | failed: {error} | | | | | | | fail |")
+            lines.append(f"| {sample} | failed: {error} | | | | | | | | fail |")
             bad += 1
             continue
         match = codes_match(figures["dc_code"], figures["tran_code"], figures["dc_margin_codes"])
@@ -264,7 +264,8 @@ def summary(folder, samples):
             verdict = "disagree"
         bad += not match or not figures["code_match"]
         lines.append(f"| {sample} | {int(figures['dc_code']):05b} | {int(figures['tran_code']):05b} "
-                     f"| {figures['dc_margin_codes']:.3f} | {figures['vref_v']:.5f} | {figures['done_us']:.2f} "
+                     f"| {figures['dc_margin_codes']:.3f} | {figures['dc_vref_mv'] * 1e-3:.5f} | {figures['vref_v']:.5f} "
+                     f"| {figures['done_us']:.2f} "
                      f"| {figures['vref_motion_mv']:.3f} | {int(figures['die_devices'])} | {verdict} |")
     return lines, bad
 

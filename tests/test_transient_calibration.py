@@ -142,7 +142,7 @@ class Summary(unittest.TestCase):
         say(lines[3])
         self.assertEqual(bad, 0)
         self.assertEqual(len(lines), 5)
-        self.assertIn("| 2 | 01001 | 01010 | 0.080 | 0.60112 | 98.25 | 0.180 | 12 | one code apart", lines[3])
+        self.assertIn("| 2 | 01001 | 01010 | 0.080 | 0.60010 | 0.60112 | 98.25 | 0.180 | 12 | one code apart", lines[3])
 
     def test_disagreeing_or_missing_samples_fail(self):
         say("a sample that disagrees, and one that never ran, count as bad")
