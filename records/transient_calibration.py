@@ -26,7 +26,9 @@ NEAR_DECISION = 0.25
 # ngspice draws the kit's mismatch device by device in the order in which it
 # expands them, so the transient deck places the IP and its load first, in
 # the same lines as the DC search decks, and every device that comes after
-# them (the logic's buffers) draws from what is left.
+# them (the logic's buffers) draws from what is left. The draws also depend
+# on the settings of signoff's .spiceinit (ngbehavior=hsa), so a deck rerun by
+# hand outside signoff gets another die than the logs beside it.
 DUT_LINES = ("xdut ", "xcload ")
 
 # lines of the calibrate bench that the DC search's own lines replace
@@ -196,8 +198,8 @@ def main_sample():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     paths = dcsearch.paths()
     try:
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            devices = die_devices(handle.read(), open(ANALOG).read())
+        with open(os.environ["SIGNOFF_NETLIST"]) as netlist, open(ANALOG) as analog:
+            devices = die_devices(netlist.read(), analog.read())
         with open(BENCH) as handle:
             stimulus = bench_stimulus(handle.read())
 
