@@ -548,13 +548,13 @@ proc draw_mirror {} {
     # vdd tracks either side of the middle nodes, which follow vdd's edges
     set shields {20 30}
 
-    # D MM A B O O A B B O A MC MC MM D: A at 1 5 9, B at 2 6 7, OUT at 3 4 8, each a stack
+    # D MM A B O O A B B O A MC MC D: A at 1 5 9, B at 2 6 7, OUT at 3 4 8, each a stack
     set row {
-        {dl vdd vdd 6 20} {mm1 gate gate 6 10}
+        {dl vdd vdd 6 20} {mm gate gate 6 10}
         {ma1 va gate 8.5 14 ma_mid} {mb1 vb gate 8.5 14 mb_mid} {mo1 vref og 8.5 14 mo_mid} {mo2 vref og 8.5 14 mo_mid}
         {ma2 va gate 8.5 14 ma_mid} {mb2 vb gate 8.5 14 mb_mid} {mb3 vb gate 8.5 14 mb_mid} {mo3 vref og 8.5 14 mo_mid}
         {ma3 va gate 8.5 14 ma_mid} {mc1 vc gate 8.35 14 mc_mid} {mc2 vc gate 8.35 14 mc_mid}
-        {mm2 gate gate 6 10} {dr vdd vdd 6 20}
+        {dr vdd vdd 6 20}
     }
     set x 0
     foreach dev $row {
@@ -808,28 +808,26 @@ proc draw_opamp {} {
     snap internal
 
     # set the floorplan, caps at the bottom and the tail source on top
-    # the second stage's 10.25 um fingers raise every row above it by 5.13 um
-    set rise 5.13
-    set W 268.8
-    set H [expr {120.0 + $rise}]
+    set W 265.0
+    set H 120.0
     set xc 121.0
     set pitch 51.8
     set rx1 [expr {$xc - 118.2}]
     set rx2 [expr {$xc + 118.2}]
     set ycap 14.05
-    set yM2 [expr {31.9 + $rise / 2.0}]
-    set yL [expr {39.0 + $rise}]
-    set yMN [expr {47.4 + $rise}]
-    set yI [expr {55.0 + $rise}]
-    set yP [expr {64.6 + $rise}]
-    set yt2 [expr {71.41 + $rise}]
-    set yt1 [expr {113.25 + $rise}]
-    set ypad [expr {116.45 + $rise}]
-    set yswap [expr {69.3 + $rise}]
-    set yswapb [expr {70.1 + $rise}]
+    set yM2 31.9
+    set yL 39.0
+    set yMN 47.4
+    set yI 55.0
+    set yP 64.6
+    set yt2 71.41
+    set yt1 113.25
+    set ypad 116.45
+    set yswap 69.3
+    set yswapb 70.1
     set xrz [expr {$rx2 + 6.495}]
     set xrn [expr {$xrz + 8.805}]
-    set xr2d [expr {$xrn + 6.39}]
+    set xr2d [expr {$xrn + 4.5}]
     set xpad [expr {$xr2d + 3.25}]
     set centres [list [expr {$xc - 1.5 * $pitch}] [expr {$xc - 0.5 * $pitch}] \
         [expr {$xc + 0.5 * $pitch}] [expr {$xc + 1.5 * $pitch}]]
@@ -877,8 +875,8 @@ proc draw_opamp {} {
     opamp_end_dummies mn $t $xc $yMN 12 4 1 $pitch
     opamp_h metal2 [dict get $load d1] $a1 $a2
     opamp_h metal2 [dict get $load d2] $b1 $b2
-    opamp_h metal2 [dict get $load n1] $a1 [opamp_rbar $xrn 1.41 4 1]
-    opamp_h metal2 [dict get $load n2] $b1 [opamp_rbar $xrn 1.41 4 2]
+    opamp_h metal2 [dict get $load n1] $a1 [opamp_rbar $xrn 1.41 2 0]
+    opamp_h metal2 [dict get $load n2] $b1 [opamp_rbar $xrn 1.41 2 1]
     opamp_ring p $rx1 [expr {$yMN - 4.16}] $rx2 [expr {$yMN + 3.89}]
 
     # drop the pair drains onto the load at every piece centre
@@ -886,20 +884,20 @@ proc draw_opamp {} {
         opamp_riser $x [list [dict get $pair d$side] [dict get $load d$side]]
     }
 
-    # place the second stage in two halves of 8 fingers
+    # Split the second stage into 5.12 and 5.13 um fingers, because the kit grid has no 5.125.
     set xl [expr {$xc - [opamp_half 12 8] - 0.5}]
     set xr [expr {$xc + [opamp_half 12 8] + 0.5}]
-    opamp_fet m2_1 $t $xl $yM2 10.25 12 8
-    opamp_fet m2_2 $t $xr $yM2 10.25 12 8
+    opamp_fet m2_1 $t $xl $yM2 5.12 12 8
+    opamp_fet m2_2 $t $xr $yM2 5.13 12 8
     set stage [dict create out [expr {$yM2 + 1.2}] n3 [expr {$yM2 - 1.2}]]
     opamp_taps $xl 12 8 n3 out $stage
     opamp_taps $xr 12 8 n3 out $stage
     set x1 [opamp_col $xl 12 8 0]
     set x2 [opamp_col $xr 12 8 8]
-    set yx [opamp_bar $t [expr {$x1 + 0.165}] [expr {$x2 - 0.165}] [expr {$yM2 + 0.005}] 10.25 1]
+    set yx [opamp_bar $t [expr {$x1 + 0.165}] [expr {$x2 - 0.165}] [expr {$yM2 + 0.005}] 5.12 1]
     opamp_h metal2 [dict get $stage out] $x1 $xpad 0.6
     opamp_h metal2 [dict get $stage n3] $x1 $xr2d 0.6
-    opamp_ring p $rx1 [expr {$yM2 - 3.46 - $rise / 2.0}] $rx2 [expr {$yM2 + 3.73 + $rise / 2.0}]
+    opamp_ring p $rx1 [expr {$yM2 - 3.46}] $rx2 [expr {$yM2 + 3.73}]
 
     # place the input swap, mirrored about the centre
     set t nfet_01v8
@@ -920,11 +918,11 @@ proc draw_opamp {} {
     # route the inputs to pads on the left edge
     opamp_h metal2 $yinp 3.75 [lindex $p3 0] 0.4
     opamp_h metal2 $yinn 3.75 [lindex $p4 1] 0.4
-    opamp_v metal2 3.75 $yinn [expr {49.6 + $rise}] 0.4
+    opamp_v metal2 3.75 $yinn 49.6 0.4
     opamp_v2 3.75 $yinp
     opamp_pad inp 3.75 [expr {$yinp + 0.25}]
-    opamp_v2 3.75 [expr {49.6 + $rise}]
-    opamp_pad inn 3.75 [expr {49.6 + $rise}]
+    opamp_v2 3.75 49.6
+    opamp_pad inn 3.75 49.6
 
     # place the load swap and output select
     lassign [opamp_quad {mso2 msl1 msl2 mso1} $t $xc $yL] p2 p1 p3 p4
@@ -1007,29 +1005,23 @@ proc draw_opamp {} {
     # place the load and second-stage degeneration, vss ends on the ring below
     set yrn 39.35
     set yr2d 24.55
-    # RN is two 70.5 um bars in series a side, joined at the top and tapped at the bottom
-    opamp_res rn 1p41 $xrn $yrn 70.5 4
+    opamp_res rn 1p41 $xrn $yrn 70.5 2
     opamp_res r2d 1p41 $xr2d $yr2d 40.9 1
-    set ends [list [opamp_rbar $xrn 1.41 4 0] [opamp_rbar $xrn 1.41 4 3] $xr2d]
+    set ends [list [opamp_rbar $xrn 1.41 2 0] [opamp_rbar $xrn 1.41 2 1] $xr2d]
     foreach x $ends {
         rect metal1 [expr {$x - 0.5}] 0.1 [expr {$x + 0.5}] [opamp_rhead $yrn 70.5 -1]
     }
     set yh [opamp_rhead $yrn 70.5 1]
-    set yl [opamp_rhead $yrn 70.5 -1]
-    foreach bars {{0 1} {3 2}} net {n1 n2} {
-        lassign $bars outer inner
-        rect metal1 [expr {min([opamp_rbar $xrn 1.41 4 $outer], [opamp_rbar $xrn 1.41 4 $inner]) - 0.3}] [expr {$yh - 0.5}] \
-            [expr {max([opamp_rbar $xrn 1.41 4 $outer], [opamp_rbar $xrn 1.41 4 $inner]) + 0.3}] [expr {$yh + 0.5}]
-        set x [opamp_rbar $xrn 1.41 4 $inner]
-        opamp_v1 $x $yl
-        opamp_riser $x [list $yl [dict get $load $net]]
+    foreach x [lrange $ends 0 1] net {n1 n2} {
+        opamp_v1 $x $yh
+        opamp_riser $x [list $yh [dict get $load $net]]
     }
     set yh [opamp_rhead $yr2d 40.9 1]
     opamp_v1 $xr2d $yh
     opamp_riser $xr2d [list $yh [dict get $stage n3]]
 
     # place the source resistors, s1 and s2 below, tail above
-    set yrs [expr {65.8 + $rise}]
+    set yrs 65.8
     opamp_res rs 1p41 $xrz $yrs 12.5 2
     foreach k {0 1} net {s1 s2} {
         set x [opamp_rbar $xrz 1.41 2 $k]
@@ -1112,7 +1104,7 @@ proc draw_opamp {} {
     # place the tail bias chain, diode MB2 and copy MB3 degenerated like the load
     set t nfet_01v8
     set xrb 5.0
-    set yrb [expr {93.0 + $rise}]
+    set yrb 93.0
     set xmb3 12.5
     set xmb2 23.0
     opamp_res rb 0p69 $xrb $yrb 34.5 2
@@ -1137,39 +1129,39 @@ proc draw_opamp {} {
     opamp_v1 [opamp_col $xmb2 8 1 0] [expr {$ylo - 0.4}]
     opamp_h metal2 [expr {$ylo - 0.4}] [opamp_rbar $xrb 0.69 2 0] [opamp_col $xmb2 8 1 0] 0.5
     rect metal1 [opamp_rbar $xrb 0.69 2 0] [expr {$yhi - 0.5}] [opamp_rbar $xrb 0.69 2 1] [expr {$yhi + 0.5}]
-    rect metal1 [expr {$xrb - 0.4}] $yhi [expr {$xrb + 0.4}] [expr {113.0 + $rise}]
+    rect metal1 [expr {$xrb - 0.4}] $yhi [expr {$xrb + 0.4}] 113.0
 
     # place the swap inverter, its pfet in a small vdd well
     set xi 32.0
-    set p1 [opamp_switch mis1 pfet_01v8 $xi [expr {92.0 + $rise}] 1]
-    set p2 [opamp_switch mis2 $t $xi [expr {84.0 + $rise}] 0.5]
-    opamp_ring n [expr {$xi - 2.1}] [expr {90.5 + $rise}] [expr {$xi + 2.1}] [expr {94.17 + $rise}]
-    rect metal1 [expr {$xi + 1.3}] [expr {91.84 + $rise}] [expr {$xi + 2.0}] [expr {92.16 + $rise}]
-    rect metal1 [expr {$xi + 1.3}] [expr {83.84 + $rise}] [expr {$xi + 4.2}] [expr {84.16 + $rise}]
-    opamp_v metal2 [lindex $p1 0] [expr {84.0 + $rise}] [expr {92.0 + $rise}] 0.4
-    opamp_riser [lindex $p1 0] [list [expr {84.0 + $rise}] $yswapb]
+    set p1 [opamp_switch mis1 pfet_01v8 $xi 92.0 1]
+    set p2 [opamp_switch mis2 $t $xi 84.0 0.5]
+    opamp_ring n [expr {$xi - 2.1}] 90.5 [expr {$xi + 2.1}] 94.17
+    rect metal1 [expr {$xi + 1.3}] 91.84 [expr {$xi + 2.0}] 92.16
+    rect metal1 [expr {$xi + 1.3}] 83.84 [expr {$xi + 4.2}] 84.16
+    opamp_v metal2 [lindex $p1 0] 84.0 92.0 0.4
+    opamp_riser [lindex $p1 0] [list 84.0 $yswapb]
     opamp_riser $xi [list $yswap [lindex $p2 2] [lindex $p1 2] $ypad]
-    opamp_v12 [expr {$xi + 1.5}] [expr {94.085 + $rise}]
-    opamp_riser [expr {$xi + 1.5}] [list [expr {94.085 + $rise}] $ytop]
+    opamp_v12 [expr {$xi + 1.5}] 94.085
+    opamp_riser [expr {$xi + 1.5}] [list 94.085 $ytop]
     opamp_h metal2 $yswap $xi [expr {$xc - 7.0}] 0.4
     opamp_h metal2 $yswapb [lindex $p1 0] [expr {$xc + 7.0}] 0.4
     opamp_pad swap $xi $ypad
-    opamp_ring p 2.9 [expr {72.2 + $rise}] [expr {$xi + 4.3}] [expr {113.1 + $rise}]
+    opamp_ring p 2.9 72.2 [expr {$xi + 4.3}] 113.1
 
     # tie the inner vss rings to the edge ring
-    foreach y [list $yM2 $yMN [expr {90.0 + $rise}]] {
+    foreach y [list $yM2 $yMN 90.0] {
         rect metal1 0.1 [expr {$y - 0.2}] 3.07 [expr {$y + 0.2}]
     }
-    opamp_v12 9.25 [expr {113.015 + $rise}]
-    opamp_riser 9.25 [list [expr {113.015 + $rise}] $ypad]
+    opamp_v12 9.25 113.015
+    opamp_riser 9.25 [list 113.015 $ypad]
     opamp_pad vss 9.25 $ypad
 
     # put the trim taps and the output on the right edge
     opamp_v2 $xpad [dict get $pair s1]
     opamp_pad s1 $xpad [dict get $pair s1]
-    opamp_v metal2 $xpad [dict get $pair s2] [expr {62.75 + $rise}] 0.4
-    opamp_v2 $xpad [expr {62.75 + $rise}]
-    opamp_pad s2 $xpad [expr {62.75 + $rise}]
+    opamp_v metal2 $xpad [dict get $pair s2] 62.75 0.4
+    opamp_v2 $xpad 62.75
+    opamp_pad s2 $xpad 62.75
     opamp_v2 $xpad [dict get $stage out]
     opamp_pad out $xpad [dict get $stage out]
     return

@@ -177,7 +177,7 @@ N 2900 420 2900 900 {lab=vss}
 T {PMOS StrongARM comparator} 0 -180 0 0 0.6 0.6 {}
 T {local complement of strobe} 20 840 0 0 0.25 0.25 {}
 T {M1, M2: LVT for VSG at 1.62 V and -40 C,} 340 60 0 0 0.25 0.25 {}
-T {48 um2 for 1.6 mV sigma. The wells sit} 340 80 0 0 0.25 0.25 {}
+T {108 um2 for 1.0 mV sigma. The wells sit} 340 80 0 0 0.25 0.25 {}
 T {on the tail and are parked at vss with it} 340 100 0 0 0.25 0.25 {}
 T {between strobes.} 340 120 0 0 0.25 0.25 {}
 T {MT: tail, on only while strobe is high} 1100 60 0 0 0.25 0.25 {}
@@ -185,8 +185,12 @@ T {MRT: parks the tail and the pair's wells at vss} 1300 110 0 0 0.25 0.25 {}
 T {between strobes, so every decision starts} 1300 130 0 0 0.25 0.25 {}
 T {from the same charge} 1300 150 0 0 0.25 0.25 {}
 T {CWIP, CWIN: wire estimates, equal on both sides} 20 200 0 0 0.25 0.25 {}
-T {latch} 960 700 0 0 0.3 0.3 {}
-T {MRXA, MROA, MRXB, MROB: reset} 540 700 0 0 0.25 0.25 {}
+T {latch, 4 x 1 and 2 x 1 um for a
+third of the old threshold share} 960 700 0 0 0.3 0.3 {}
+T {MRXA, MRXB: 1 x 1 um, because their
+release at the strobe set the threshold
+when they were minimum size (44 mV sigma)} 540 640 0 0 0.25 0.25 {}
+T {MROA, MROB: reset} 540 700 0 0 0.25 0.25 {}
 T {CWXA, CWOA, CWXB, CWOB: wire} 540 740 0 0 0.25 0.25 {}
 T {estimates, equal on both sides} 540 760 0 0 0.25 0.25 {}
 T {CWT, CWC: wire estimates} 540 800 0 0 0.25 0.25 {}
@@ -198,14 +202,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 300 560 0 0 {name=MPI model=pfet_01v8 spiceprefix
 C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=MNI model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.15}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=MT model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=0.5}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 210 0 0 {name=MRT model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.15}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 260 0 0 {name=M1 model=pfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=16 L=3 nf=2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 260 0 1 {name=M2 model=pfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=16 L=3 nf=2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 440 0 1 {name=M3 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=2 L=0.5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 440 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=2 L=0.5}
-C {sky130_fd_pr/nfet_01v8.sym} 880 620 0 1 {name=M5 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 620 0 0 {name=M6 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.5}
-C {sky130_fd_pr/nfet_01v8.sym} 680 370 0 0 {name=MRXA model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.5 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 370 0 1 {name=MRXB model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.5 L=0.15}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 260 0 0 {name=M1 model=pfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=24 L=4.5 nf=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 260 0 1 {name=M2 model=pfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=24 L=4.5 nf=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 440 0 1 {name=M3 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 440 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=4 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 880 620 0 1 {name=M5 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=2 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 620 0 0 {name=M6 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=2 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 680 370 0 0 {name=MRXA model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 370 0 1 {name=MRXB model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=1}
 C {sky130_fd_pr/nfet_01v8.sym} 680 570 0 0 {name=MROA model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.5 L=0.15}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 570 0 1 {name=MROB model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=0.5 L=0.15}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 440 0 0 {name=MPA model=pfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.15}

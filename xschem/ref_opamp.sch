@@ -258,8 +258,8 @@ T {state 0: MSI1 gives inn to P1,
 MSI3 gives inp to P2} 700 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 200 0 1 {name=MN1 model=nfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=48 L=12 nf=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 200 0 0 {name=MN2 model=nfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=48 L=12 nf=8}
-C {sky130_fd_pr/res_high_po.sym} 1000 290 0 0 {name=RN1 model=res_high_po spiceprefix=X mult=1 W=1.41 L=141}
-C {sky130_fd_pr/res_high_po.sym} 1560 290 0 1 {name=RN2 model=res_high_po spiceprefix=X mult=1 W=1.41 L=141}
+C {sky130_fd_pr/res_high_po.sym} 1000 290 0 0 {name=RN1 model=res_high_po spiceprefix=X mult=1 W=1.41 L=70.5}
+C {sky130_fd_pr/res_high_po.sym} 1560 290 0 1 {name=RN2 model=res_high_po spiceprefix=X mult=1 W=1.41 L=70.5}
 C {lab_pin.sym} 970 200 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1590 200 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 40 1 0 {name=MSL1 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.15}
@@ -276,9 +276,7 @@ C {lab_pin.sym} 1280 20 1 0 {name=l26 sig_type=std_logic lab=vdd}
 T {MN1, MN2: 2.1 uA. Long for a small offset share.
 Wide lvt and light degeneration keep
 the pair out of triode at 100 C.} 670 420 0 0 0.2 0.2 {}
-T {RN1, RN2: 32 kOhm, 60 mV. gm R near 1.2
-halves the load's offset share, which
-the flat trim cancels at 27 C only} 1610 300 0 0 0.2 0.2 {}
+T {RN1, RN2: 16 kOhm, 35 mV} 1610 300 0 0 0.2 0.2 {}
 T {state 0: MSL1 makes side 1 the diode} 1020 -40 0 0 0.2 0.2 {}
 T {CX: 4 units beside CC. They cancel the
 Miller cap supply current through the mirror,
@@ -292,14 +290,14 @@ C {lab_pin.sym} 1720 80 1 0 {name=l30 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 1720 170 3 0 {name=l31 sig_type=std_logic lab=vss}
 T {state 0: MSO1 takes
 the output from side 2} 1770 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 200 0 0 {name=M2 model=nfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=164 L=12 nf=16}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 200 0 0 {name=M2 model=nfet_01v8_lvt spiceprefix=X mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=82 L=12 nf=16}
 C {sky130_fd_pr/res_high_po.sym} 2740 290 0 0 {name=R2D model=res_high_po spiceprefix=X mult=1 W=1.41 L=40.9}
 C {lab_pin.sym} 2770 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {M2: same density as the load
-at 7 uA against 2.1 uA,
+at 3.6 uA against 2.1 uA,
 so no systematic offset} 2390 230 0 0 0.2 0.2 {}
-T {R2D: 9.4 kOhm, the same drop
-as RN at the current ratio} 2780 300 0 0 0.2 0.2 {}
+T {R2D: 9.4 kOhm,
+RN scaled by the current} 2780 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1810 -40 3 0 {name=RZ_8 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
 C {sky130_fd_pr/res_high_po.sym} 1890 -40 3 0 {name=RZ_7 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
 C {lab_wire.sym} 1850 -40 0 0 {name=w1 sig_type=std_logic lab=rz_7}
