@@ -3,7 +3,7 @@
 
 module ref_cal #(
     parameter logic [4:0] RESET_CODE    = 5'b11111,
-    parameter int         WAIT_CYCLES        = 40,
+    parameter int         WAIT_CYCLES        = 16,
     parameter int         FIRST_TRACK_CYCLES = 18,
     parameter int         TRACK_CYCLES       = 10,
     parameter int         SETTLE_CYCLES      = 10

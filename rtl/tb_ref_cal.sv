@@ -5,7 +5,7 @@ module tb_ref_cal;
 
     localparam real        PERIOD        = 500.0;
     localparam logic [4:0] RESET_CODE    = 5'b11111;
-    localparam int         WAIT_CYCLES        = 40;
+    localparam int         WAIT_CYCLES        = 16;
     localparam int         FIRST_TRACK_CYCLES = 18;
     localparam int         TRACK_CYCLES       = 10;
     localparam int         SETTLE_CYCLES      = 10;
