@@ -1092,14 +1092,35 @@ proc draw_opamp {} {
     opamp_riser $xmb1 [list $yup $ypad]
     opamp_pad bias $xmb1 $ypad
 
-    # run vdd over the well ring and down the left edge to CX
+    # run vdd over the well ring
     opamp_h metal2 $ytop 1.5 [expr {$rx2 - 0.1}] 0.4
     for {set x 60.0} {$x < $rx2} {set x [expr {$x + 20.0}]} { opamp_v1 $x $ytop }
-    via3 1.5 $ybar
-    opamp_v metal3 1.5 $ybar $ytop 1.0
-    opamp_v2 1.5 $ytop
     opamp_riser 151.25 [list $ytop $ypad]
     opamp_pad vdd 151.25 $ypad
+
+    # place RX, 5 bars of 20 um in series from vdd above to cxt below
+    set xrx 45.0
+    set yrx 93.0
+    opamp_res rx 0p69 $xrx $yrx 20 5
+    set top [opamp_rhead $yrx 20 1]
+    set bot [opamp_rhead $yrx 20 -1]
+    for {set k 0} {$k < 4} {incr k} {
+        set yh [expr {$k % 2 ? $top : $bot}]
+        rect metal1 [opamp_rbar $xrx 0.69 5 $k] [expr {$yh - 0.5}] [opamp_rbar $xrx 0.69 5 [expr {$k + 1}]] [expr {$yh + 0.5}]
+    }
+    set xv [opamp_rbar $xrx 0.69 5 0]
+    opamp_v metal1 $xv $top $ytop 0.4
+    opamp_v1 $xv $ytop
+
+    # run cxt from the last bar down the left edge to the CX top plates
+    set ycxt 71.3
+    set xc5 [opamp_rbar $xrx 0.69 5 4]
+    opamp_v metal1 $xc5 $ycxt $bot 0.4
+    opamp_v1 $xc5 $ycxt
+    opamp_h metal2 $ycxt 1.5 $xc5 0.4
+    via3 1.5 $ybar
+    opamp_v metal3 1.5 $ybar $ycxt 1.0
+    opamp_v2 1.5 $ycxt
 
     # place the tail bias chain, diode MB2 and copy MB3 degenerated like the load
     set t nfet_01v8

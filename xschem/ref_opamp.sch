@@ -110,6 +110,11 @@ N 1250 150 1250 200 {lab=ng}
 N 1250 90 1250 60 {lab=vdd}
 N 1310 150 1310 200 {lab=ng}
 N 1310 90 1310 60 {lab=vdd}
+N 1280 60 1280 -40 {lab=cxt}
+N 1280 -40 1220 -40 {lab=cxt}
+N 1220 -40 1220 -100 {lab=cxt}
+N 1250 -80 1490 -80 {lab=vss}
+N 1490 -80 1490 -60 {lab=vss}
 N 1370 150 1370 200 {lab=ng}
 N 1370 90 1370 60 {lab=vdd}
 N 1040 200 1090 200 {lab=ng}
@@ -123,7 +128,6 @@ N 1190 60 1250 60 {lab=vdd}
 N 1250 60 1280 60 {lab=vdd}
 N 1280 60 1310 60 {lab=vdd}
 N 1310 60 1370 60 {lab=vdd}
-N 1280 60 1280 20 {lab=vdd}
 N 1560 -40 1690 -40 {lab=d2}
 N 1660 140 1690 140 {lab=d1}
 N 1720 -80 1720 -100 {lab=swapb}
@@ -272,7 +276,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1190 120 0 0 {name=CX_1 model=cap_mim_m3_1 spi
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 120 0 0 {name=CX_2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 120 0 0 {name=CX_3 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1370 120 0 0 {name=CX_4 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
-C {lab_pin.sym} 1280 20 1 0 {name=l26 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1250 -100 3 0 {name=RX_1 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
+C {sky130_fd_pr/res_high_po.sym} 1310 -100 3 0 {name=RX_2 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
+C {sky130_fd_pr/res_high_po.sym} 1370 -100 3 0 {name=RX_3 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
+C {sky130_fd_pr/res_high_po.sym} 1430 -100 3 0 {name=RX_4 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
+C {sky130_fd_pr/res_high_po.sym} 1490 -100 3 0 {name=RX_5 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
+C {lab_pin.sym} 1520 -100 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1490 -60 3 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1250 -40 0 0 {name=w22 sig_type=std_logic lab=cxt}
+C {lab_wire.sym} 1280 -100 0 0 {name=w23 sig_type=std_logic lab=rx_1}
+C {lab_wire.sym} 1340 -100 0 0 {name=w24 sig_type=std_logic lab=rx_2}
+C {lab_wire.sym} 1400 -100 0 0 {name=w25 sig_type=std_logic lab=rx_3}
+C {lab_wire.sym} 1460 -100 0 0 {name=w26 sig_type=std_logic lab=rx_4}
+T {RX: 5 units of 20 um, about 48 kOhm.
+It keeps supply edges off ng, where the
+load mirror rectified them, and lags CX
+as RZ lags CC at 10 kHz.} 1300 -45 0 0 0.2 0.2 {}
 T {MN1, MN2: 2.1 uA. Long for a small offset share.
 Wide lvt and light degeneration keep
 the pair out of triode at 100 C.} 670 420 0 0 0.2 0.2 {}
