@@ -7,37 +7,67 @@ vsup supply square {vdd}
 vsquare square 0 pulse(0 0.1 2u 1n 1n 24n 50n)
 rsup supply vdd 10
 
-* settled control levels, mid code 10000, close to the matched search result
-vswap swap 0 0
-vsample sample 0 0
-vtrack track 0 0
-vstrobe strobe 0 0
-vhalf half 0 0
-vcode4 code4 0 {vdd}
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+* the same supply without the square, for the quiet copy
+vsup_quiet supply_quiet 0 {vdd}
+rsup_quiet supply_quiet vdd_quiet 10
 
-* the IP and its load
+* code 01111 with half set, as calibration leaves it at tt, in state 0 with
+* both switches open. The levels come from buffers on each copy's own supply,
+* as ref_cal's outputs do, because a stiff ideal level on swap hides the
+* supply edges that reach the op-amp through the swap line.
+vhigh high 0 {vdd}
+vlow low 0 0
+xbswap low 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
+xbsample low 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
+xbtrack low 0 0 vdd vdd track sky130_fd_sc_hd__buf_2
+xbstrobe low 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbc4 low 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+xbc3 high 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+xbc2 high 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xbc1 high 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xbc0 high 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xbhalf high 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+xqswap low 0 0 vdd_quiet vdd_quiet swap_quiet sky130_fd_sc_hd__buf_2
+xqsample low 0 0 vdd_quiet vdd_quiet sample_quiet sky130_fd_sc_hd__buf_2
+xqtrack low 0 0 vdd_quiet vdd_quiet track_quiet sky130_fd_sc_hd__buf_2
+xqstrobe low 0 0 vdd_quiet vdd_quiet strobe_quiet sky130_fd_sc_hd__buf_2
+xqc4 low 0 0 vdd_quiet vdd_quiet code4_quiet sky130_fd_sc_hd__buf_2
+xqc3 high 0 0 vdd_quiet vdd_quiet code3_quiet sky130_fd_sc_hd__buf_2
+xqc2 high 0 0 vdd_quiet vdd_quiet code2_quiet sky130_fd_sc_hd__buf_2
+xqc1 high 0 0 vdd_quiet vdd_quiet code1_quiet sky130_fd_sc_hd__buf_2
+xqc0 high 0 0 vdd_quiet vdd_quiet code0_quiet sky130_fd_sc_hd__buf_2
+xqhalf high 0 0 vdd_quiet vdd_quiet half_quiet sky130_fd_sc_hd__buf_2
+
+* both copies of the IP, each with a square MIM of cload at 2 fF/um2 and 0.19 fF/um of edge
+.param cload=2p
+.param cside={(sqrt(0.5776+8*cload/1e-15)-0.76)/4}
 xdut vdd 0 vref swap sample track strobe code4 code3 code2 code1 code0 half cmp ready ref_analog
-xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W=31 L=32 MF=1
+xcload vref 0 sky130_fd_pr__cap_mim_m3_1 W={cside} L={cside} MF=1
+xquiet vdd_quiet 0 vref_quiet swap_quiet sample_quiet track_quiet strobe_quiet
++ code4_quiet code3_quiet code2_quiet code1_quiet code0_quiet half_quiet cmp_quiet ready_quiet ref_analog
+xcload_quiet vref_quiet 0 sky130_fd_pr__cap_mim_m3_1 W={cside} L={cside} MF=1
+
+* Tight tolerances, because at reltol 1e-4 the mean of VREF under the square
+* moved by a few tenths of a millivolt with the time step.
+.options reltol=1e-6
 
 .control
 set num_threads=1
-save v(vref) v(vdd)
+save v(vref) v(vdd) v(vref_quiet)
 tran 0.1n 30u 0 0.2n
 
-* check that the core started before the square
+* check that both copies started before the square
 let vref_start = -1
+let quiet_start = -1
 meas tran vref_start avg v(vref) from=1.5u to=2u
-echo "ripple: VREF before the square $&vref_start V"
-if vref_start lt 0.5
-  echo "ripple: VREF below 0.5 V, the core did not start"
+meas tran quiet_start avg v(vref_quiet) from=1.5u to=2u
+echo "ripple: VREF before the square $&vref_start V, quiet copy $&quiet_start V"
+if vref_start lt 0.5 | quiet_start lt 0.5
+  echo "ripple: VREF below 0.5 V, a core did not start"
   quit 1
 end
 
 * keep the waveforms for ripple_post.py
-wrdata ripple.txt v(vref) v(vdd)
+wrdata ripple.txt v(vref) v(vdd) v(vref_quiet)
 .endc
 .end
