@@ -2,9 +2,10 @@ spancal reference supply ripple
 
 .include $ROOT/spice/ref_analog.sp
 
-* supply through 10 ohm, 100 mV 20 MHz square in series from 2 us
+* supply through 10 ohm, 100 mV square of 1 ns edges in series from 2 us
+.param period=50n
 vsup supply square {vdd}
-vsquare square 0 pulse(0 0.1 2u 1n 1n 24n 50n)
+vsquare square 0 pulse(0 0.1 2u 1n 1n {period/2-1n} {period})
 rsup supply vdd 10
 
 * the same supply without the square, for the quiet copy

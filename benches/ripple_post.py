@@ -8,12 +8,14 @@ import numpy as np
 sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
 from spancal.measure import _waveform, figure_line, peak_to_peak, read_wrdata  # noqa: E402
 
-# last 5 us of the run, where the OUT gate filter has settled
+# peak-to-peak over the last 5 us, where the OUT gate filter has settled
 START = 25e-6
 STOP = 30e-6
 
-# the 5 us before it must give the same shift, or the run has not settled
-EARLY_START = 20e-6
+# Means over the last 8 us, a whole number of periods at 20 and at 2.5 MHz.
+# The 8 us before must give the same shift, or the run has not settled.
+MEAN_START = 22e-6
+EARLY_START = 14e-6
 SETTLED_MV = 0.05
 
 
@@ -46,9 +48,9 @@ def main():
         raise SystemExit("ripple_post: the square did not reach the supply pin")
 
     # compare the mean shift in two windows
-    shift = mean_shift(time, wave["vref"], wave["vref_quiet"], START, STOP) * 1e3
-    early = mean_shift(time, wave["vref"], wave["vref_quiet"], EARLY_START, START) * 1e3
-    print(f"ripple_post: VREF shift {early:.4f} mV over 20 to 25 us, {shift:.4f} mV over 25 to 30 us", flush=True)
+    shift = mean_shift(time, wave["vref"], wave["vref_quiet"], MEAN_START, STOP) * 1e3
+    early = mean_shift(time, wave["vref"], wave["vref_quiet"], EARLY_START, MEAN_START) * 1e3
+    print(f"ripple_post: VREF shift {early:.4f} mV over 14 to 22 us, {shift:.4f} mV over 22 to 30 us", flush=True)
     if abs(shift - early) > SETTLED_MV:
         raise SystemExit("ripple_post: the mean shift has not settled")
 

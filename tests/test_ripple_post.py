@@ -18,27 +18,29 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 50e-9
 
 
-def square(time, start=2e-6):
-    """0 to 1 square of the bench, 1 ns edges, 24 ns flat tops, from start."""
-    phase = np.mod(time - start, PERIOD)
-    level = np.interp(phase, [0, 1e-9, 25e-9, 26e-9, PERIOD], [0, 1, 1, 0, 0])
+def square(time, start=2e-6, period=PERIOD):
+    """0 to 1 square of the bench, 1 ns edges, from start."""
+    half = period / 2
+    phase = np.mod(time - start, period)
+    level = np.interp(phase, [0, 1e-9, half, half + 1e-9, period], [0, 1, 1, 0, 0])
     return np.where(time < start, 0.0, level)
 
 
-def square_time(stop=30e-6, start=2e-6):
+def square_time(stop=30e-6, start=2e-6, period=PERIOD):
     """Sample times on every corner of the square, plus a coarse lead-in."""
-    corners = start + np.arange(round((stop - start) / PERIOD))[:, None] * PERIOD + [0, 1e-9, 25e-9, 26e-9]
+    half = period / 2
+    corners = start + np.arange(round((stop - start) / period))[:, None] * period + [0, 1e-9, half, half + 1e-9]
     return np.concatenate([np.linspace(0, start, 20, endpoint=False), corners.ravel(), [stop]])
 
 
 def write_run(folder, shift, swing=0.4e-3, supply=0.1, late=None):
     """Write ripple.txt: VREF with the square shifted by shift, the quiet copy at 0.6 V.
-    late, if given, replaces the shift from 25 us on."""
+    late, if given, replaces the shift from 22 us on."""
     time = square_time()
     level = square(time)
     offset = np.where(time < 2e-6, 0.0, shift)
     if late is not None:
-        offset = np.where(time >= 25e-6, late, offset)
+        offset = np.where(time >= 22e-6, late, offset)
     vref = 0.6 + offset + swing * (level - 0.5) * (time >= 2e-6)
     vdd = 1.8 + supply * level
     quiet = np.full_like(time, 0.6)
@@ -103,6 +105,17 @@ class MeanShift(unittest.TestCase):
             back = ripple_post.mean_shift(time, quiet, with_square, 25e-6, 30e-6)
             self.assertAlmostEqual(back, -shift, delta=1e-12)
             print(f"  shift {shift * 1e3:+.2f} mV read as {got * 1e3:+.6f} mV", file=sys.stderr)
+
+    def test_slow_square_whole_periods(self):
+        period = 400e-9
+        time = square_time(period=period)
+        quiet = np.full_like(time, 0.6)
+        with_square = 0.6 - 0.2e-3 + 3e-3 * (square(time, period=period) - 0.5)
+        got = ripple_post.mean_shift(time, with_square, quiet, ripple_post.MEAN_START, ripple_post.STOP)
+        self.assertAlmostEqual(got, -0.2e-3, delta=1e-12)
+        early = ripple_post.mean_shift(time, with_square, quiet, ripple_post.EARLY_START, ripple_post.MEAN_START)
+        self.assertAlmostEqual(early, -0.2e-3, delta=1e-12)
+        print(f"  2.5 MHz square, shift read as {got * 1e3:+.6f} mV", file=sys.stderr)
 
 
 class Main(unittest.TestCase):
