@@ -13,9 +13,8 @@ vsup_quiet supply_quiet 0 {vdd}
 rsup_quiet supply_quiet vdd_quiet 10
 
 * code 01111 with half set, as calibration leaves it at tt, in state 0 with
-* both switches open. The levels come from buffers on each copy's own supply,
-* as ref_cal's outputs do, because a stiff ideal level on swap hides the
-* supply edges that reach the op-amp through the swap line.
+* both switches open, from buffers on each copy's own supply as ref_cal's
+* outputs are
 vhigh high 0 {vdd}
 vlow low 0 0
 xbswap low 0 0 vdd vdd swap sky130_fd_sc_hd__buf_2
