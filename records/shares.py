@@ -37,7 +37,7 @@ GROUPS = [
     ("opamp_load", r"^xa\.x(mn|rn)\d$"),
     ("opamp_sources", r"^xa\.xrs\d$"),
     ("opamp_tail", r"^xa\.x(mt|mb\d|rb\d)$"),
-    ("opamp_second", r"^xa\.x(m2|r2d|rz)$"),
+    ("opamp_second", r"^xa\.x(m2|r2d|rz|rx)$"),
     ("swap_switches", r"^xa\.x(msi|msl|mso|mis)\d$"),
     ("ab_mirror", r"^x(ma|mb)(_\d)?$"),
     ("out_mirror", r"^xmo(_\d)?$"),

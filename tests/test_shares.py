@@ -24,7 +24,7 @@ class Groups(unittest.TestCase):
                             ("xma", "ab_mirror"), ("xmb_2", "ab_mirror"), ("xmo", "out_mirror"), ("xmo_1", "out_mirror"),
                             ("xmm", "master_and_c"), ("xq2", "q2"), ("xr2ba", "r2"), ("xr4b", "r4"),
                             ("xtrim.xmsink4a", "trim_dac"), ("xcmp.xm1", "comparator"), ("xhold.xch", "hold_pair"),
-                            ("xa.xrs2", "opamp_sources"), ("xa.xmsl1", "swap_switches"), ("xro", "out_filter")):
+                            ("xa.xrs2", "opamp_sources"), ("xa.xrx", "opamp_second"), ("xa.xmsl1", "swap_switches"), ("xro", "out_filter")):
             self.assertEqual(shares.group_of(name), group, name)
 
     def test_unknown_fails(self):
