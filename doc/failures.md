@@ -155,3 +155,13 @@ Once the record on the model shared the deck runner of benches/dcsearch.py, `mak
 ## Draws that depended on the number of runs
 
 The record drew all op-amp offsets and then all comparator thresholds from one generator, so a short run of 20 did not repeat the first 20 of the 1,000. Each spread now has its own seeded stream, with a test that a short run is the prefix of a long one. The 1,000-run figures moved with the new draws, from 2.25 to 2.12 mV sigma after calibration.
+
+## VREF still moving when a hold switch opens
+
+The calibrate bench prints VREF's largest change over the 0.5 us before each opening of the sample and track switches (vref_motion, at most 0.3 mV, a tenth of a trim step at VREF). With 10 clocks of tracking and 10 of settling (18 for the first track) it read 0.66 to 1.45 mV over tt, ss_cold and ff_hot, 0.94 mV with 1 pF and 1.99 mV with 5 pF at tt (signoff run signoff/spancal_ref.toml, extracted core). Read trial by trial, the motion is not a tail of one fast exponential: in the last 3 us before an opening VREF changes direction, and at ff_hot it still moves about 1 mV per 0.5 us after 8 us, so VREF rings slowly after each step (the code step and the return from state 1 in state 0, the swap in state 1) and the steps halve with each trial only roughly. Three attempts did not reach the row at every corner:
+
+1. The master and the second stage at twice the current, with the load's degeneration doubled, to move the loop's poles up. The swap settled more slowly than with the single-current op-amp, which was restored (the op-amp as it stands).
+2. RO of OUT's gate filter halved, to shorten the lag of OUT's current behind the gate line. The motion before the sample opened fell and the motion before the track opened rose by as much, so the worst figure did not come down, and RO was restored; its filter is what keeps supply edges at 20 MHz off OUT's gate (DR2).
+3. Longer counts for the first trials, shrinking towards the LSB: tracking 16, 14, 14, 13 and 12 clocks and settling 14, 14, 13, 12 and 11 clocks for trials 1 to 5, 24 clocks (12 us) more in all (signoff sim signoff/spancal_ref.toml calibrate --corner tt,ss_cold,ff_hot, schematic of the leaves with the drawn core, RTL counts changed in a copy). The motion became 0.71 mV at tt, 0.21 mV at ss_cold and 1.23 mV at ff_hot with 2 pF, 0.42 mV at tt with 5 pF and 1.26 mV at ff_hot with 1 pF, while done at ss_cold moved from 105.75 to 117.25 us against the 120 us settle row. The counts were restored: they spend nearly all of the settle margin that the output filter's counted settle before done needs, and miss the row at ff_hot.
+
+The row stays in signoff/pending with its best figure. What is left is a response to each step that is better damped, not longer counted: the ringing comes from the loop and OUT's gate filter together, and a fix there also changes the rejection at 20 MHz and the phase margin, which the rows hold.
