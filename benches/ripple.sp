@@ -2,14 +2,19 @@ spancal reference supply ripple
 
 .include $ROOT/spice/ref_analog.sp
 
-* supply through 10 ohm, 100 mV square of 1 ns edges in series from 2 us
+* Supply through 10 ohm, with a square from 0 to 100 mV of 1 ns edges added
+* from 2 us. Before 2 us the added source sits at the square's mean, 50 mV,
+* so that the square starts without a step of its mean: two pulses, high in
+* the first half of each period and low in the second, on 50 mV.
 .param period=50n
-vsup supply square {vdd}
-vsquare square 0 pulse(0 0.1 2u 1n 1n {period/2-1n} {period})
+vsup supply mid {vdd}
+vmean mid high_half 0.05
+vhigh_half high_half low_half pulse(0 0.05 2u 1n 1n {period/2-1n} {period})
+vlow_half low_half 0 pulse(0 -0.05 {2u+period/2} 1n 1n {period/2-1n} {period})
 rsup supply vdd 10
 
-* the same supply without the square, for the quiet copy
-vsup_quiet supply_quiet 0 {vdd}
+* the same mean supply without the square, for the quiet copy
+vsup_quiet supply_quiet 0 {vdd+0.05}
 rsup_quiet supply_quiet vdd_quiet 10
 
 * code 01111 with half set, as calibration leaves it at tt, in state 0 with
@@ -48,13 +53,15 @@ xquiet vdd_quiet 0 vref_quiet swap_quiet sample_quiet track_quiet strobe_quiet
 xcload_quiet vref_quiet 0 sky130_fd_pr__cap_mim_m3_1 W={cside} L={cside} MF=1
 
 * Tight tolerances, because at reltol 1e-4 the mean of VREF under the square
-* moved by a few tenths of a millivolt with the time step.
-.options reltol=1e-6
+* moved by a few tenths of a millivolt with the time step. At reltol 1e-5 and
+* 0.5 ns steps the shift came within 0.08 mV at tt of the same run at 1e-6
+* and 0.2 ns, and within 0.03 mV at ss_cold of a 30 us run at 1e-6 and 0.2 ns.
+.options reltol=1e-5
 
 .control
 set num_threads=1
 save v(vref) v(vdd) v(vref_quiet)
-tran 0.1n 30u 0 0.2n
+tran 0.1n 16u 0 0.5n
 
 * check that both copies started before the square
 let vref_start = -1

@@ -8,14 +8,14 @@ import numpy as np
 sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
 from spancal.measure import _waveform, figure_line, peak_to_peak, read_wrdata  # noqa: E402
 
-# peak-to-peak over the last 5 us, where the OUT gate filter has settled
-START = 25e-6
-STOP = 30e-6
+# peak-to-peak over the last 4 us, where the OUT gate filter has settled
+START = 12e-6
+STOP = 16e-6
 
-# Means over the last 8 us, a whole number of periods at 20 and at 2.5 MHz.
-# The 8 us before must give the same shift, or the run has not settled.
-MEAN_START = 22e-6
-EARLY_START = 14e-6
+# Means over the last 4 us, a whole number of periods at 20 and at 2.5 MHz.
+# The 4 us before must give the same shift, or the run has not settled.
+MEAN_START = 12e-6
+EARLY_START = 8e-6
 SETTLED_MV = 0.05
 
 
@@ -50,7 +50,8 @@ def main():
     # compare the mean shift in two windows
     shift = mean_shift(time, wave["vref"], wave["vref_quiet"], MEAN_START, STOP) * 1e3
     early = mean_shift(time, wave["vref"], wave["vref_quiet"], EARLY_START, MEAN_START) * 1e3
-    print(f"ripple_post: VREF shift {early:.4f} mV over 14 to 22 us, {shift:.4f} mV over 22 to 30 us", flush=True)
+    print(f"ripple_post: VREF shift {early:.4f} mV over {EARLY_START * 1e6:.0f} to {MEAN_START * 1e6:.0f} us, "
+          f"{shift:.4f} mV over {MEAN_START * 1e6:.0f} to {STOP * 1e6:.0f} us", flush=True)
     if abs(shift - early) > SETTLED_MV:
         raise SystemExit("ripple_post: the mean shift has not settled")
 

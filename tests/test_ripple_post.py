@@ -26,7 +26,7 @@ def square(time, start=2e-6, period=PERIOD):
     return np.where(time < start, 0.0, level)
 
 
-def square_time(stop=30e-6, start=2e-6, period=PERIOD):
+def square_time(stop=16e-6, start=2e-6, period=PERIOD):
     """Sample times on every corner of the square, plus a coarse lead-in."""
     half = period / 2
     corners = start + np.arange(round((stop - start) / period))[:, None] * period + [0, 1e-9, half, half + 1e-9]
@@ -35,12 +35,12 @@ def square_time(stop=30e-6, start=2e-6, period=PERIOD):
 
 def write_run(folder, shift, swing=0.4e-3, supply=0.1, late=None):
     """Write ripple.txt: VREF with the square shifted by shift, the quiet copy at 0.6 V.
-    late, if given, replaces the shift from 22 us on."""
+    late, if given, replaces the shift from the last window's start on."""
     time = square_time()
     level = square(time)
     offset = np.where(time < 2e-6, 0.0, shift)
     if late is not None:
-        offset = np.where(time >= 22e-6, late, offset)
+        offset = np.where(time >= ripple_post.MEAN_START, late, offset)
     vref = 0.6 + offset + swing * (level - 0.5) * (time >= 2e-6)
     vdd = 1.8 + supply * level
     quiet = np.full_like(time, 0.6)
@@ -74,7 +74,7 @@ class WindowMean(unittest.TestCase):
     def test_square_on_offset(self):
         time = square_time()
         wave = 0.5993 + 0.8e-3 * (square(time) - 0.5)
-        got = ripple_post.window_mean(time, wave, 25e-6, 30e-6)
+        got = ripple_post.window_mean(time, wave, 12e-6, 16e-6)
         self.assertAlmostEqual(got, 0.5993, delta=1e-12)
         print(f"  square on 0.5993 V averages to {got:.9f} V", file=sys.stderr)
 
@@ -87,11 +87,11 @@ class WindowMean(unittest.TestCase):
     def test_bad_windows_raise(self):
         time = square_time()
         wave = square(time)
-        for start, stop in ((25e-6, 31e-6), (-1e-6, 5e-6), (26e-6, 25e-6)):
+        for start, stop in ((12e-6, 17e-6), (-1e-6, 5e-6), (13e-6, 12e-6)):
             with self.subTest(start=start), self.assertRaises(ValueError):
                 ripple_post.window_mean(time, wave, start, stop)
         with self.assertRaises(ValueError):
-            ripple_post.window_mean(time[::-1], wave, 25e-6, 30e-6)
+            ripple_post.window_mean(time[::-1], wave, 12e-6, 16e-6)
 
 
 class MeanShift(unittest.TestCase):
@@ -100,9 +100,9 @@ class MeanShift(unittest.TestCase):
         quiet = np.full_like(time, 0.6)
         for shift in (-0.5e-3, 0.3e-3):
             with_square = 0.6 + shift + 0.8e-3 * (square(time) - 0.5)
-            got = ripple_post.mean_shift(time, with_square, quiet, 25e-6, 30e-6)
+            got = ripple_post.mean_shift(time, with_square, quiet, 12e-6, 16e-6)
             self.assertAlmostEqual(got, shift, delta=1e-12)
-            back = ripple_post.mean_shift(time, quiet, with_square, 25e-6, 30e-6)
+            back = ripple_post.mean_shift(time, quiet, with_square, 12e-6, 16e-6)
             self.assertAlmostEqual(back, -shift, delta=1e-12)
             print(f"  shift {shift * 1e3:+.2f} mV read as {got * 1e3:+.6f} mV", file=sys.stderr)
 

@@ -165,3 +165,16 @@ The calibrate bench prints VREF's largest change over the 0.5 us before each ope
 3. Longer counts for the first trials, shrinking towards the LSB: tracking 16, 14, 14, 13 and 12 clocks and settling 14, 14, 13, 12 and 11 clocks for trials 1 to 5, 24 clocks (12 us) more in all (signoff sim signoff/spancal_ref.toml calibrate --corner tt,ss_cold,ff_hot, schematic of the leaves with the drawn core, RTL counts changed in a copy). The motion became 0.71 mV at tt, 0.21 mV at ss_cold and 1.23 mV at ff_hot with 2 pF, 0.42 mV at tt with 5 pF and 1.26 mV at ff_hot with 1 pF, while done at ss_cold moved from 105.75 to 117.25 us against the 120 us settle row. The counts were restored: they spend nearly all of the settle margin that the output filter's counted settle before done needs, and miss the row at ff_hot.
 
 The row stays in signoff/pending with its best figure. What is left is a response to each step that is better damped, not longer counted: the ringing comes from the loop and OUT's gate filter together, and a fix there also changes the rejection at 20 MHz and the phase margin, which the rows hold.
+
+## Rectified supply ripple lowers VREF
+
+The 100 mV, 20 MHz square on vdd lowers the calibrated VREF's mean, against a copy of the IP in the same run without the square. The first ripple bench read 1.0 to 1.5 mV over the corners with one copy at reltol 1e-4, which moved the mean by a few tenths of a millivolt with the time step; with a quiet copy and reltol 1e-6 it read 1.71 to 2.43 mV, ss_cold worst (signoff run signoff/spancal_ref.toml, extracted core), against the project row's 0.5 mV. Three attempts did not reach the row:
+
+1. RX, about 48 kOhm, between vdd and the top plates of the op-amp's CX, so that supply edges reach the load mirror's gate only through a pole (commit 219b842).
+2. vdd shields beside the tracks of the stacked mirrors' middle nodes in the drawn core (commit 491b17f).
+   After both, CI read the 1.71 to 2.43 mV above.
+3. An RC filter on the supply of all five analog blocks inside ref_analog, 500 Ohm of res_high_po into about 60 pF of NMOS gate (in a copy). At tt the shift went from -2.12 to -1.48 mV (signoff sim signoff/spancal_ref.toml ripple --corner tt, 16 us, reltol 1e-5). The filter drops 15 mV of the supply at 30 uA, which the 1.62 V corners cannot spare, and was not kept.
+
+A further run with the logic's buffered outputs on the quiet supply and the square on the analog alone gave the same shift (-2.123 against -2.129 mV over 10 to 11 us at tt), so the rectifying node is inside the analog blocks, not on the control lines. It was not found further in the time given to it. The row stays in signoff/pending with its best figure.
+
+The bench itself was slow: two copies at reltol 1e-6 for 30 us took over 30 minutes a corner with the machine loaded, because the square's start raised the mean supply by 50 mV, and the loop's answer to that step, where the rejection is weak near 250 kHz, swung VREF by +3 to -5 mV and took more than 10 us to die out. The added source now sits at the square's mean, 50 mV, until the square starts, and the quiet copy runs at the same mean supply, so the shift builds up in about 5 us; the bench runs for 16 us at reltol 1e-5 and 0.5 ns steps, about 10 minutes a corner on a loaded machine. At ss_cold it reads -2.449 mV, against -2.43 mV from the 30 us run at reltol 1e-6.
