@@ -146,31 +146,46 @@ def sar_control(vdd, threshold=0.0, temp=SEARCH_TEMP):
     return lines
 
 
+def parse_trials(log):
+    """Return the echoed trials as (bit, VREF in state 0, VREF in state 1), MSB first."""
+    trials = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["trial"]:
+            continue
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            trials.append((int(fields[1]), float(fields[2]), float(fields[3])))
+        except ValueError:
+            raise SystemExit(f"dcsearch: garbled line '{line}'") from None
+    if [bit for bit, _, _ in trials] != list(range(BITS - 1, -1, -1)):
+        raise SystemExit(f"dcsearch: the search echoed trials {[bit for bit, _, _ in trials]}")
+    for bit, state0, state1 in trials:
+        if not (np.isfinite(state0) and np.isfinite(state1)):
+            raise SystemExit(f"dcsearch: trial {bit} is not finite")
+    return trials
+
+
 def parse_sar(log, vdd, threshold=0.0):
     """Replay the echoed trials and return the code and VREF at it with the half cell on."""
+    trials = parse_trials(log)
     code = 0
-    trials = []
     held = bits = None
     for line in log.splitlines():
         fields = line.split()
         if not fields:
             continue
         try:
-            if fields[0] == "trial" and len(fields) == 4:
-                trials.append((int(fields[1]), float(fields[2]), float(fields[3])))
-            elif fields[0] == "held" and len(fields) == 2:
+            if fields[0] == "held" and len(fields) == 2:
                 held = float(fields[1])
             elif fields[0] == "bits" and len(fields) == BITS + 1:
                 bits = [float(value) for value in fields[1:]]
         except ValueError:
             raise SystemExit(f"dcsearch: garbled line '{line}'") from None
-    if [bit for bit, _, _ in trials] != list(range(BITS - 1, -1, -1)):
-        raise SystemExit(f"dcsearch: the search echoed trials {[bit for bit, _, _ in trials]}")
     if held is None or bits is None:
         raise SystemExit("dcsearch: the search left no held VREF or bit levels")
     for bit, state0, state1 in trials:
-        if not (np.isfinite(state0) and np.isfinite(state1)):
-            raise SystemExit(f"dcsearch: trial {bit} is not finite")
         if state1 - state0 > threshold:
             code |= 1 << bit
     levels = sum(int(level > vdd / 2) << (BITS - 1 - index) for index, level in enumerate(bits))
@@ -310,12 +325,56 @@ def search(vref, threshold=0.0):
 
 
 def trim_figures(vref, diff):
-    """Return the trim step at VREF, the input-referred step, both in mV, and G."""
-    step = (vref[0, -1] - vref[0, 0]) / (CODES - 1) * 1e3
-    step_in = abs(diff[0, -1] - diff[0, 0]) / (CODES - 1) * 1e3
+    """Return the trim step at VREF, the input-referred step, both in mV, and G, from a table."""
+    return end_figures({0: (vref[0, 0], diff[0, 0]), CODES - 1: (vref[0, -1], diff[0, -1])})
+
+
+def end_figures(points):
+    """The same from state-0 points {code: (VREF, source difference)} at both ends of the trim."""
+    step = (points[CODES - 1][0] - points[0][0]) / (CODES - 1) * 1e3
+    step_in = abs(points[CODES - 1][1] - points[0][1]) / (CODES - 1) * 1e3
     if step <= 0 or step_in <= 0:
         raise SystemExit(f"dcsearch: trim moves VREF the wrong way ({step:.3g} mV a code)")
     return step, step_in, step / step_in
+
+
+# Points in state 0 with the half cell off, after a search: both ends of the
+# trim for its step and G, and the middle code for VREF before calibration.
+END_CODES = (0, MID_CODE, CODES - 1)
+
+
+def end_point_lines(vdd):
+    """Control lines that echo VREF and the source difference at END_CODES in state 0."""
+    lines = ["alter vswap dc = 0", "alter vhalf dc = 0"]
+    for code in END_CODES:
+        lines += [set_code(code, vdd).rstrip("\n"), "op", "let vr = v(vref)",
+                  "let diff = v(xdut.s2) - v(xdut.s1)", f'echo "point 0 {code} $&vr $&diff"']
+    return lines
+
+
+def parse_end_points(log):
+    """Return {code: (VREF, source difference)} of the points that end_point_lines echoed."""
+    points = {}
+    for line in log.splitlines():
+        if not line.startswith("point "):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 5 or fields[1] != "0":
+                raise ValueError
+            points[int(fields[2])] = (float(fields[3]), float(fields[4]))
+        except ValueError:
+            raise SystemExit(f"dcsearch: garbled line '{line}'") from None
+    if sorted(points) != sorted(END_CODES) or not all(np.isfinite(points[code]).all() for code in points):
+        raise SystemExit(f"dcsearch: end points at codes {sorted(points)}, not {list(END_CODES)}")
+    return points
+
+
+def search_text(name, vdd, sources=None, shift_text="", threshold=0.0, tail=()):
+    """A deck that searches at 27 C on operating points, then runs the tail lines."""
+    return f"SAR on operating points {name}\n" + DUT.format(**paths(**(sources or {}))) + "\n".join(
+        [".control", "set num_threads=1", shift_text] + sar_control(vdd, threshold) + list(tail)
+        + [".endc", ".end", ""])
 
 
 def paths(sample="0", strobe="0", extra="", swap="0", track="0"):
@@ -355,18 +414,19 @@ def tempco(folder, vdd, shift_mv):
     results = {}
     for label, shift in (("matched", 0.0), ("plus", shift_mv * 1e-3), ("minus", -shift_mv * 1e-3)):
         shift_text = shift_lines(shift) if shift else ""
-        vref, diff = code_table(folder, f"table_{label}", vdd, shift_text, temp=SEARCH_TEMP)
-        code = search(vref)
-        temps, swept = held_sweep(folder, f"sweep_{label}", vdd, code, shift_text)
+        tail = end_point_lines(vdd) if label == "matched" else []
+        log = run_deck(folder, f"search_{label}", search_text(label, vdd, shift_text=shift_text, tail=tail))
+        code, held = parse_sar(log, vdd)
+        temps, swept = held_sweep(folder, f"sweep_{label}", vdd, code, shift_text, expect=held)
         tc = box_tc_ppm(temps, swept)
-        print(f"dcsearch: {label}, code {code:05b}, VREF at 27 C {vref[2, code]:.5f} V, "
+        print(f"dcsearch: {label}, code {code:05b}, VREF at 27 C {held:.5f} V, "
               f"TC {tc:.2f} ppm/C", flush=True)
-        results[label] = (code, tc, vref, diff)
+        results[label] = (code, tc, held, parse_end_points(log) if tail else None)
 
-    code, tc, vref, diff = results["matched"]
-    step, step_in, gain = trim_figures(vref, diff)
+    code, tc, held, points = results["matched"]
+    step, step_in, gain = end_figures(points)
     print(figure_line("code", code))
-    print(figure_line("vref_27_v", vref[2, code]))
+    print(figure_line("vref_27_v", held))
     print(figure_line("tc_matched_ppm", tc))
     print(figure_line("tc_plus_ppm", results["plus"][1]))
     print(figure_line("tc_minus_ppm", results["minus"][1]))
@@ -376,40 +436,57 @@ def tempco(folder, vdd, shift_mv):
     print(figure_line("gain_g", gain))
 
 
+def mismatch_sources(vdd):
+    """The hold switches, the strobe and the comparator's injection of the mismatch decks."""
+    return {"sample": SAMPLE.format(vdd=vdd), "strobe": STROBE.format(vdd=vdd), "extra": INJECT,
+            "track": track_source(vdd)}
+
+
 def mismatch(folder, vdd):
-    """Search one mismatch sample, with its own hold steps and comparator threshold."""
-    sources = {"sample": SAMPLE.format(vdd=vdd), "strobe": STROBE.format(vdd=vdd), "extra": INJECT,
-               "track": track_source(vdd)}
-    text = "DC code table\n" + DUT.format(**paths(**sources)) + table_control(vdd, "")
-    vref, diff = parse_table(run_deck(folder, "mismatch_table", text))
+    """Search one mismatch sample, with its own hold steps and comparator threshold.
+
+    A first search without a threshold finds where the comparator weighs, the
+    code at which the search makes its last decisions; the comparator run
+    there gives the level that state 1 minus state 0 must pass at VREF, and
+    a second search with that level gives the code that calibration keeps.
+    """
+    sources = mismatch_sources(vdd)
+    tail = ["alter vhalf dc = 0", "op", "let vr = v(vref)", 'echo "balance $&vr"'] + end_point_lines(vdd)
+    log = run_deck(folder, "mismatch_balance", search_text("balance", vdd, sources=sources, tail=tail))
+    balance, _ = parse_sar(log, vdd)
+    match = re.search(r"^balance (\S+)$", log, re.M)
+    if not match:
+        raise SystemExit("dcsearch: the balance search echoed no state-0 VREF at its code")
+    balance_vref = float(match.group(1))
+    points = parse_end_points(log)
 
     # weigh near balance, where the search makes its last decisions
-    balance = search(vref)
     text = ("Comparator threshold on the two capacitors\n" +
             DUT.format(**paths(**sources, swap=SWAP.format(vdd=vdd))) +
             comparator_control(vdd, balance))
     log = run_deck(folder, "mismatch_comparator", text)
     match = re.search(r"^check (\S+)$", log, re.M)
-    if not match or abs(float(match.group(1)) - vref[0, balance]) > REPEAT_TOLERANCE:
-        raise SystemExit("dcsearch: the comparator run does not reproduce the table's operating point")
+    if not match or abs(float(match.group(1)) - balance_vref) > REPEAT_TOLERANCE:
+        raise SystemExit("dcsearch: the comparator run does not reproduce the search's operating point")
     hold_step, track_step, threshold = comparator_figures(folder, vdd)
-    code = search(vref, hold_step - track_step + threshold)
+    level = hold_step - track_step + threshold
+    log = run_deck(folder, "mismatch_search", search_text("search", vdd, sources=sources, threshold=level))
+    code, held = parse_sar(log, vdd, level)
     print(f"dcsearch: hold step {hold_step * 1e3:.3f} mV, track step {track_step * 1e3:.3f} mV, "
           f"comparator threshold {threshold * 1e3:.3f} mV, code {code:05b}", flush=True)
     print(figure_line("code", code))
     print(figure_line("hold_step_mv", hold_step * 1e3))
     print(figure_line("track_step_mv", track_step * 1e3))
     print(figure_line("comparator_offset_mv", threshold * 1e3))
-    print(figure_line("threshold_at_vref_mv", (hold_step - track_step + threshold) * 1e3))
-    print(figure_line("vref_cal_mv", vref[2, code] * 1e3))
-    print(figure_line("vref_uncal_mv", vref[0, MID_CODE] * 1e3))
+    print(figure_line("threshold_at_vref_mv", level * 1e3))
+    print(figure_line("vref_cal_mv", held * 1e3))
+    print(figure_line("vref_uncal_mv", points[MID_CODE][0] * 1e3))
+    print(figure_line("trim_step_mv", end_figures(points)[0]))
 
 
 def own_search(folder, name, vdd, shift_text=""):
     """Search at 27 C on operating points, and return the code and VREF there with the half cell on."""
-    text = f"SAR on operating points {name}\n" + DUT.format(**paths()) + "\n".join(
-        [".control", "set num_threads=1", shift_text] + sar_control(vdd) + [".endc", ".end", ""])
-    return parse_sar(run_deck(folder, name, text), vdd)
+    return parse_sar(run_deck(folder, name, search_text(name, vdd, shift_text=shift_text)), vdd)
 
 
 def drift(folder, vdd, states=False):

@@ -141,23 +141,25 @@ def same_die(dc_shifts, tran_shifts):
     return all(math.isclose(a, b, rel_tol=1e-5, abs_tol=1e-12) for a, b in zip(dc_shifts, tran_shifts))
 
 
-def decision_margin(vref, threshold, step):
-    """Distance in codes of the DC search's closest decision from its threshold.
+def decision_margin(trials, threshold, step):
+    """Code and distance in codes of the DC search's closest decision from its threshold.
 
-    vref[run][code] is the DC table, threshold the level at VREF that state 1
-    minus state 0 must pass to keep a bit, and step the trim step at VREF.
-    The difference between the states moves by two steps a code.
+    trials are the search's (bit, VREF in state 0, VREF in state 1), threshold
+    the level at VREF that state 1 minus state 0 must pass to keep a bit, and
+    step the trim step at VREF. The difference between the states moves by
+    two steps a code.
     """
     if step <= 0:
         raise ValueError("the trim step must be positive")
+    code = 0
     margins = []
-
-    def decide(trial):
-        difference = vref[1][trial] - vref[0][trial] - threshold
+    for bit, state0, state1 in trials:
+        difference = state1 - state0 - threshold
         margins.append(abs(difference) / (2 * step))
-        return difference > 0
-
-    code = sar_search(decide, bits=dcsearch.BITS)
+        if difference > 0:
+            code |= 1 << bit
+    if not margins:
+        raise ValueError("the search has no trials")
     return code, min(margins)
 
 
@@ -174,22 +176,16 @@ def dc_search(folder, vdd):
         dcsearch.mismatch(folder, vdd)
     print(out.getvalue(), end="", flush=True)
     figures = read_figures(out.getvalue())
-    for name in ("code", "threshold_at_vref_mv", "vref_cal_mv"):
+    for name in ("code", "threshold_at_vref_mv", "vref_cal_mv", "trim_step_mv"):
         if name not in figures:
             raise ValueError(f"the DC search printed no {name}")
-    with open(os.path.join(folder, "mismatch_table.log")) as handle:
-        vref, diff = dcsearch.parse_table(handle.read())
-    step = dcsearch.trim_figures(vref, diff)[0] * 1e-3
-    code, margin = decision_margin(vref, figures["threshold_at_vref_mv"] * 1e-3, step)
+    with open(os.path.join(folder, "mismatch_search.log")) as handle:
+        trials = dcsearch.parse_trials(handle.read())
+    step = figures["trim_step_mv"] * 1e-3
+    code, margin = decision_margin(trials, figures["threshold_at_vref_mv"] * 1e-3, step)
     if code != int(figures["code"]):
-        raise ValueError(f"the DC table gives code {code}, the DC search printed {int(figures['code'])}")
+        raise ValueError(f"the DC search's trials give code {code}, the DC search printed {int(figures['code'])}")
     return figures, margin
-
-
-def mismatch_sources(vdd):
-    """The bench sources of the mismatch bench's table deck."""
-    return {"sample": dcsearch.SAMPLE.format(vdd=vdd), "strobe": dcsearch.STROBE.format(vdd=vdd),
-            "extra": dcsearch.INJECT, "track": dcsearch.track_source(vdd)}
 
 
 def main_sample():
@@ -206,8 +202,9 @@ def main_sample():
         # the DC search of the mismatch bench
         dc, margin = dc_search(folder, vdd)
 
-        # the same deck as the DC table up to its control block, printing the draws
-        text = ("Mismatch draws of the DC table\n" + dcsearch.DUT.format(**dcsearch.paths(**mismatch_sources(vdd)))
+        # the same deck as the DC search's up to its control block, printing the draws
+        text = ("Mismatch draws of the DC search\n"
+                + dcsearch.DUT.format(**dcsearch.paths(**dcsearch.mismatch_sources(vdd)))
                 + ".control\nset num_threads=1\n" + print_lines(devices) + "op\n.endc\n.end\n")
         dc_shifts = read_shifts(dcsearch.run_deck(folder, "dc_draws", text), len(devices))
 
@@ -218,7 +215,7 @@ def main_sample():
                 + stimulus.replace("set num_threads=1\n", "set num_threads=1\n" + print_lines(devices), 1) + "\n")
         tran_shifts = read_shifts(dcsearch.run_deck(folder, "calibration", text), len(devices))
         if not same_die(dc_shifts, tran_shifts):
-            raise ValueError("the transient deck drew another die than the DC table")
+            raise ValueError("the transient deck drew another die than the DC search")
         figures = calibrate_post.calibration_figures(calibrate_post.read_waves(folder))
     except (ValueError, OSError, KeyError) as error:
         raise SystemExit(f"transient_calibration: {error}") from None

@@ -4,6 +4,7 @@ import os
 import sys
 import tempfile
 import unittest
+import unittest.mock
 
 import numpy as np
 
@@ -280,3 +281,41 @@ class ParseSar(unittest.TestCase):
         for log, _ in (sar_log(19.3, drop=2), sar_log(19.3, garble=True), ("", 0)):
             with self.assertRaises(SystemExit):
                 dcsearch.parse_sar(log, 1.8)
+
+
+def end_log(low=0.554, high=0.646, middle=0.600, drop=None, garble=False):
+    """Echo lines of the state-0 points after a search, at codes 0, 16 and 31."""
+    lines = []
+    for code, vref, diff in ((0, low, -3.3e-3), (16, middle, 0.4e-3), (31, high, 3.8e-3)):
+        if code != drop:
+            lines.append(f"point 0 {code} {vref:.6g} {diff:.6g}")
+    if garble:
+        lines[0] = "point 0 0 0.55x -0.0033"
+    return "\n".join(lines)
+
+
+class EndPoints(unittest.TestCase):
+    def test_known_step_and_gain(self):
+        points = dcsearch.parse_end_points("trial 4 0.5 0.6\n" + end_log())
+        step, step_in, gain = dcsearch.end_figures(points)
+        print(f"  ends give step {step:.3f} mV, input {step_in:.4f} mV, G {gain:.2f}", file=sys.stderr)
+        self.assertAlmostEqual(step, 92 / 31, places=6)
+        self.assertAlmostEqual(step_in, 7.1 / 31, places=6)
+        self.assertAlmostEqual(gain, 92 / 7.1, places=6)
+        self.assertAlmostEqual(points[16][0], 0.600, places=9)
+
+    def test_swapped_ends_fail(self):
+        with self.assertRaises(SystemExit):
+            dcsearch.end_figures(dcsearch.parse_end_points(end_log(low=0.646, high=0.554)))
+
+    def test_missing_or_garbled_point_fails(self):
+        for log in (end_log(drop=16), end_log(drop=31), end_log(garble=True), "", "point 1 0 0.5 0.1"):
+            with self.assertRaises(SystemExit):
+                dcsearch.parse_end_points(log)
+
+    def test_search_deck_runs_its_tail(self):
+        with unittest.mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice"}):
+            text = dcsearch.search_text("x", 1.8, threshold=1.5e-3, tail=dcsearch.end_point_lines(1.8))
+        self.assertIn("if above le 0.0015", text)
+        self.assertLess(text.index('echo "bits'), text.index('echo "point 0 0 '))
+        self.assertEqual(text.count("echo \"point 0 "), 3)

@@ -98,34 +98,42 @@ class Draws(unittest.TestCase):
         self.assertFalse(transient_calibration.same_die([], []))
 
 
-def table(balance, step=3e-3):
-    """DC table in which state 1 minus state 0 falls by two steps a code through balance."""
-    codes = np.arange(32)
-    state0 = 0.6 + step * (codes - balance)
-    state1 = 0.6 - step * (codes - balance)
-    return np.array([state0, state1, state0 + step / 2])
+def trials(balance, threshold=0.0, step=3e-3):
+    """The trials of a search in which state 1 minus state 0 falls by two steps a code through balance."""
+    found = []
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        state0 = 0.6 + step * (trial - balance)
+        state1 = 0.6 - step * (trial - balance)
+        found.append((bit, state0, state1))
+        if state1 - state0 > threshold:
+            code = trial
+    return found
 
 
 class Margin(unittest.TestCase):
     def test_closest_decision(self):
-        code, margin = transient_calibration.decision_margin(table(15.75), 0.0, 3e-3)
+        code, margin = transient_calibration.decision_margin(trials(15.75), 0.0, 3e-3)
         say(f"balance at 15.75: code {code}, closest decision {margin:.3f} codes")
         self.assertEqual(code, 15)
         self.assertAlmostEqual(margin, 0.25, places=9)
 
         # a threshold of 0.2 step moves the balance to 15.65, so trial 16 is 0.35 codes away
-        code, margin = transient_calibration.decision_margin(table(15.75), 0.6e-3, 3e-3)
+        code, margin = transient_calibration.decision_margin(trials(15.75, 0.6e-3), 0.6e-3, 3e-3)
         self.assertEqual(code, 15)
         self.assertAlmostEqual(margin, 0.35, places=9)
 
         # balance at 9.9: trials 16, 8, 12, 10, 9 give 6.1, 1.9, 2.1, 0.1 and 0.9 codes
-        code, margin = transient_calibration.decision_margin(table(9.9), 0.0, 3e-3)
+        code, margin = transient_calibration.decision_margin(trials(9.9), 0.0, 3e-3)
         self.assertEqual(code, 9)
         self.assertAlmostEqual(margin, 0.1, places=9)
 
     def test_bad_step_fails(self):
         with self.assertRaises(ValueError):
-            transient_calibration.decision_margin(table(15.75), 0.0, 0.0)
+            transient_calibration.decision_margin(trials(15.75), 0.0, 0.0)
+        with self.assertRaises(ValueError):
+            transient_calibration.decision_margin([], 0.0, 3e-3)
 
     def test_codes_match(self):
         say("same code, or one code apart only near a decision")
