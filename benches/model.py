@@ -2,6 +2,7 @@
 """ref_model fit and agreement"""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -63,22 +64,33 @@ def check_sweeps(vdd):
             for code in CHECK_CODES for supply in CHECK_SUPPLIES if abs(supply - vdd) > 1e-6]
 
 
-def transistor_runs(folder, vdd):
-    """Run the code table, the held-code sweeps, the supply points and the check sweeps."""
-    table, diff = dcsearch.code_table(folder, "model_table", vdd, temp=TNOM)
-
+def sweep_text(name, sweeps, vdd, supply_points=False):
+    """A deck of held-code sweeps, and with supply_points the supply steps at 27 C near balance."""
     lines = [".control", "set num_threads=1"]
-    for name, code, swap, supply in fit_sweeps(vdd) + check_sweeps(vdd):
-        lines += sweep_lines(name, code, swap, supply, CORE_NODES)
-
-    # supply points at 27 C, near balance
-    lines += [f"option temp={TNOM}", "alter vswap dc = 0"]
-    for supply in SUPPLY_STEPS:
-        lines += [f"alter vsup dc = {supply}", dcsearch.set_code(HELD_NEAR, supply), "op",
-                  "let vr = v(vref)", f'echo "supply {supply} $&vr"']
+    for sweep, code, swap, supply in sweeps:
+        lines += sweep_lines(sweep, code, swap, supply, CORE_NODES)
+    if supply_points:
+        lines += [f"option temp={TNOM}", "alter vswap dc = 0"]
+        for supply in SUPPLY_STEPS:
+            lines += [f"alter vsup dc = {supply}", dcsearch.set_code(HELD_NEAR, supply), "op",
+                      "let vr = v(vref)", f'echo "supply {supply} $&vr"']
     lines += [".endc", ".end", ""]
-    text = "Core sweeps for the model\n" + dcsearch.DUT.format(**dcsearch.paths()) + "\n".join(lines)
-    log = dcsearch.run_deck(folder, "model_core", text)
+    return f"Core sweeps for the model, {name}\n" + dcsearch.DUT.format(**dcsearch.paths()) + "\n".join(lines)
+
+
+def transistor_runs(folder, vdd):
+    """Run the code table, the held-code sweeps, the supply points and the check sweeps.
+
+    The three decks are independent, so they run side by side, one ngspice
+    each, which takes the bench from about 8 to about 3 minutes.
+    """
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        table_job = pool.submit(dcsearch.code_table, folder, "model_table", vdd, temp=TNOM)
+        fit_job = pool.submit(dcsearch.run_deck, folder, "model_core", sweep_text("fit", fit_sweeps(vdd), vdd, True))
+        check_job = pool.submit(dcsearch.run_deck, folder, "model_checks", sweep_text("checks", check_sweeps(vdd), vdd))
+        table, diff = table_job.result()
+        log = fit_job.result()
+        check_job.result()
 
     supply = {}
     for line in log.splitlines():
