@@ -17,7 +17,14 @@ from spancal.measure import read_wrdata  # noqa: E402
 # Spreads of the offset record (op-amp, input-referred) and of the CI
 # mismatch run (comparator threshold on the two capacitors, at VREF).
 OPAMP_SIGMA = 0.51e-3
-COMPARATOR_SIGMA = 3.53e-3
+COMPARATOR_SIGMA = 1.15e-3
+
+# Spread of the calibrated VREF that the swap does not flip, so that no
+# calibration reaches it: the RSS of the share record's level shares of every
+# device group but the comparator and the hold pair, whose part the threshold
+# above carries (make shares, level_*_mv at tt). It moves VREF in both states
+# alike, so it leaves the decisions alone and adds to VREF after calibration.
+LEVEL_SIGMA = 1.80e-3
 WINDOW = (0.588, 0.612)
 RUN_TIME = 130e-6
 FINAL_FROM = 125e-6
@@ -87,14 +94,16 @@ def fitted_parameters(log_text):
 
 
 def draws(samples, seed):
-    """Seeded op-amp offsets (input-referred) and comparator thresholds (at VREF).
+    """Seeded op-amp offsets (input-referred), comparator thresholds (at VREF)
+    and the level that does not flip (at VREF).
 
     Each spread has its own stream, so that the first N samples are the same
     whatever the number of samples asked for.
     """
     offsets = np.random.default_rng([seed, 0]).normal(0.0, OPAMP_SIGMA, samples)
     thresholds = np.random.default_rng([seed, 1]).normal(0.0, COMPARATOR_SIGMA, samples)
-    return offsets, thresholds
+    levels = np.random.default_rng([seed, 2]).normal(0.0, LEVEL_SIGMA, samples)
+    return offsets, thresholds, levels
 
 
 def outcome(wave, vdd=VDD):
@@ -132,25 +141,30 @@ def run_sample(folder, index, parameters, offset, threshold, ready_us):
     return index, outcome(wave)
 
 
-def summary(offsets, thresholds, results, parameters):
+def summary(offsets, thresholds, levels, results, parameters):
     """Return the record as Markdown lines, and the number of failed samples."""
     failed = [index for index, result in enumerate(results) if result is None or not result[0]]
     good = [(index, result) for index, result in enumerate(results) if result is not None and result[0]]
     codes = np.array([result[1] for _, result in good])
     finals = np.array([result[2] for _, result in good])
+    whole = np.array([result[2] + levels[index] for index, result in good])
     times = np.array([result[3] for _, result in good])
     ends = [index for index, result in good if result[1] in (0, 31)]
-    outside = [index for index, result in good if not WINDOW[0] <= result[2] <= WINDOW[1]]
+    outside = [index for index, result in good if not WINDOW[0] <= result[2] + levels[index] <= WINDOW[1]]
     lines = [
         f"samples {len(results)}, op-amp offset sigma {OPAMP_SIGMA * 1e3:.2f} mV (input), "
         f"comparator threshold sigma {COMPARATOR_SIGMA * 1e3:.2f} mV (at VREF), "
-        f"offset drawn {np.std(offsets) * 1e3:.3f} mV, threshold drawn {np.std(thresholds) * 1e3:.3f} mV",
+        f"level that does not flip sigma {LEVEL_SIGMA * 1e3:.2f} mV (at VREF), "
+        f"offset drawn {np.std(offsets) * 1e3:.3f} mV, threshold drawn {np.std(thresholds) * 1e3:.3f} mV, "
+        f"level drawn {np.std(levels) * 1e3:.3f} mV",
         f"failed (no done or no run) {len(failed)}: {failed[:20]}",
     ]
     if good:
         lines += [
-            f"VREF after calibration mean {np.mean(finals) * 1e3:.2f} mV, sigma {np.std(finals) * 1e3:.3f} mV, "
-            f"min {finals.min() * 1e3:.2f} mV, max {finals.max() * 1e3:.2f} mV",
+            f"VREF after calibration mean {np.mean(whole) * 1e3:.2f} mV, sigma {np.std(whole) * 1e3:.3f} mV, "
+            f"min {whole.min() * 1e3:.2f} mV, max {whole.max() * 1e3:.2f} mV, with the level that does not flip",
+            f"VREF after calibration without that level mean {np.mean(finals) * 1e3:.2f} mV, "
+            f"sigma {np.std(finals) * 1e3:.3f} mV (offset, threshold and trim step alone)",
             f"VREF without calibration sigma {np.std(offsets) * parameters['gain'] * 1e3:.3f} mV (G times the offset)",
             f"outside {WINDOW[0]} to {WINDOW[1]} V: {len(outside)} {outside[:20]}",
             f"code at a range end: {len(ends)} {ends[:20]}",
@@ -180,7 +194,7 @@ def main():
     with open(args.fit_log) as handle:
         parameters = fitted_parameters(handle.read())
     print("model_calibration: parameters " + " ".join(f"{k}={v:.6g}" for k, v in parameters.items()), flush=True)
-    offsets, thresholds = draws(args.samples, args.seed)
+    offsets, thresholds, levels = draws(args.samples, args.seed)
     os.makedirs(args.out, exist_ok=True)
 
     results = [None] * args.samples
@@ -194,14 +208,14 @@ def main():
                 print(f"model_calibration: {done_count} of {args.samples} runs", flush=True)
 
     with open(os.path.join(args.out, "samples.csv"), "w") as handle:
-        handle.write("sample,offset_mv,threshold_mv,done,code,vref_mv,done_us\n")
+        handle.write("sample,offset_mv,threshold_mv,level_mv,done,code,vref_mv,done_us\n")
         for index, result in enumerate(results):
+            drawn = f"{index},{offsets[index] * 1e3:.4f},{thresholds[index] * 1e3:.4f},{levels[index] * 1e3:.4f}"
             if result is None:
-                handle.write(f"{index},{offsets[index] * 1e3:.4f},{thresholds[index] * 1e3:.4f},failed,,,\n")
+                handle.write(f"{drawn},failed,,,\n")
             else:
-                handle.write(f"{index},{offsets[index] * 1e3:.4f},{thresholds[index] * 1e3:.4f},{int(result[0])},"
-                             f"{result[1]},{result[2] * 1e3:.4f},{result[3] * 1e6:.2f}\n")
-    lines, failed = summary(offsets, thresholds, results, parameters)
+                handle.write(f"{drawn},{int(result[0])},{result[1]},{result[2] * 1e3:.4f},{result[3] * 1e6:.2f}\n")
+    lines, failed = summary(offsets, thresholds, levels, results, parameters)
     with open(os.path.join(args.out, "summary.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)

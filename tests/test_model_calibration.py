@@ -64,12 +64,39 @@ class Draws(unittest.TestCase):
         self.assertTrue(np.array_equal(first[0], second[0]))
         self.assertAlmostEqual(np.std(first[0]), model_calibration.OPAMP_SIGMA, delta=0.05e-3)
         self.assertAlmostEqual(np.std(first[1]), model_calibration.COMPARATOR_SIGMA, delta=0.3e-3)
+        self.assertAlmostEqual(np.std(first[2]), model_calibration.LEVEL_SIGMA, delta=0.2e-3)
+        self.assertLess(abs(np.corrcoef(first[1], first[2])[0, 1]), 0.1)
 
     def test_prefix_does_not_depend_on_count(self):
         short = model_calibration.draws(20, 7)
         long = model_calibration.draws(1000, 7)
         self.assertTrue(np.array_equal(short[0], long[0][:20]))
         self.assertTrue(np.array_equal(short[1], long[1][:20]))
+        self.assertTrue(np.array_equal(short[2], long[2][:20]))
+
+
+class Summary(unittest.TestCase):
+    PARAMETERS = {"gain": 12.9}
+
+    def record(self, finals, levels):
+        results = [(True, 15, final, 100e-6) for final in finals]
+        zeros = np.zeros(len(finals))
+        lines, failed = model_calibration.summary(zeros, zeros, np.array(levels), results, self.PARAMETERS)
+        self.assertEqual(failed, 0)
+        return "\n".join(lines)
+
+    def test_level_adds_to_vref(self):
+        print("model_calibration: the level that does not flip adds to VREF", flush=True)
+        text = self.record([0.600, 0.600, 0.600, 0.600], [2e-3, -2e-3, 2e-3, -2e-3])
+        self.assertIn("sigma 2.000 mV, min 598.00 mV, max 602.00 mV, with the level", text)
+        self.assertIn("without that level mean 600.00 mV, sigma 0.000 mV", text)
+
+    def test_level_moves_a_sample_outside(self):
+        # the first is outside only with its level, the second only without
+        text = self.record([0.611, 0.5875], [2e-3, 1e-3])
+        self.assertIn("outside 0.588 to 0.612 V: 1 [0]", text)
+        text = self.record([0.5875, 0.611], [1e-3, 2e-3])
+        self.assertIn("outside 0.588 to 0.612 V: 1 [1]", text)
 
 
 if __name__ == "__main__":
