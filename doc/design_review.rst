@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuit was drawn up, by reading and hand calculation. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. The last column says whether that run has been made on the present schematics, and what it gave. A run named "signoff sim" was made with ``signoff sim signoff/spancal_ref.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot, and the crossings are those of doc/crossings.md. DR12 and DR13 come from a second reading of the plan. DR14 comes from re-running the first circuit with cases that its benches did not hold, and DR15 to DR19 from a review of the changed plan.
+The plan was reviewed against the specification before the circuit was drawn up, by reading and hand calculation. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. The last column says whether that run has been made on the present schematics, and what it gave. A run named "signoff sim" was made with ``signoff sim signoff/spancal_ref.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot, and the crossings are those of doc/crossings.md. DR12 and DR13 come from a second reading of the plan. DR14 comes from re-running the first circuit with cases that its benches did not hold, and DR15 to DR19 from a review of the changed plan. DR20 to DR27 come from re-running the signed-off circuit over mismatch and with other loads, supplies and timing, and DR28 to DR32 from a review of the plan's modes, output filter and TC trim. A run named "CI" is ``signoff run signoff/spancal_ref.toml``, on ref_core drawn and extracted with the other leaves as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,82 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The schematic is restated in whole units of one segment before drawing, so k becomes a ratio of integers (23 : 5).
      - lvs of ref_core in its configuration of kind analog.
      - Made with signoff run signoff/ref_core.toml. The drawn core (layout/ref_core.tcl) matches the restated schematic in LVS, DRC is clean in Magic and KLayout, and the planted fault tests/faults/q2_unwired.patch, which leaves one Q2's emitter unwired, fails LVS as it must. The core's TC alone is 7.8 to 12.9 ppm/C over the three corners.
+
+   * - DR20
+     - serious (measured)
+     - Drift over mismatch: ten mismatch samples at tt gave 9.9 to 41.7 ppm/C (sigma 8.5, the tempco bench's worst of three searches), one over the 35 ppm/C limit. Most of the spread lay in errors that the swap does not flip, which the tempco bench's +/-2.2 mV threshold shift cannot show.
+     - A share record of drift by device group; the largest shares reduced at their source; a TC trim from outside later.
+     - a sampled drift record of 30 samples, the share record before and after, and a sampled row in CI.
+     - Made (doc/drift.md). The share record ranked Q1, the A against B mirror and the OUT mirror first; Q1 and Q3 became four units in a common-centroid array with 96 Q2, and A, B, OUT and C stacks of two L = 14 um halves. ``make drift-record`` (30 samples at tt, each at its own search, untrimmed): TC 6.98 to 21.36 ppm/C, mean 12.96, sigma 3.55 (from 14.53, 6.16 and worst 29.01 on the core before). ``make shares`` predicts a sigma of 4.43 ppm/C, with A against B now first (6.16 ppm/C). CI's row tc_mismatch (samples 1 to 10) gives 8.35 to 18.57 ppm/C, sigma 3.18. The TC trim is not built yet; it comes with the modes.
+   * - DR21
+     - serious (measured)
+     - Accuracy over mismatch: 2.92 mV sigma after calibration on 60 samples, about 2.6 mV of it in errors that the swap does not flip; the model's calibration record drew only the op-amp offset and the comparator.
+     - The share record covers level too; fixes at the source; the model's record draws the non-flipping spread; the datasheet states the split.
+     - mismatch bench and its 200-sample record; the level share record; the model's calibration record against the transistor record.
+     - Made. The share record gives a level sigma after calibration of 2.16 mV: A against B 1.45 mV, OUT 0.90 mV, comparator 0.84 mV (from 1.78 with the larger input pair), trim step 0.80 mV. CI's 30 samples give 2.08 mV after calibration and 6.65 mV before. MISMATCH_LONG_ROW
+   * - DR22
+     - serious (measured)
+     - Supply rejection falls to 2.45 dB near 252 kHz at ss_cold, and the output noise is 344 uV rms from 10 Hz to 1 MHz, which the specification's points do not see.
+     - An output RC at the pin with a bypass switch.
+     - psrr over the whole band, integrated noise.
+     - Not built yet. The output filter comes with the modes.
+   * - DR23
+     - moderate (measured)
+     - The calibrate bench read VREF at a fixed window that at ss_cold opened before done, 1.7 mV high.
+     - VREF read at a fixed time after done, in a run long enough to settle to 0.1 mV.
+     - calibrate at every corner.
+     - Made. VREF and the supply current are read 15 to 20 us after done, and the row vref_settled compares that reading with one 25 to 30 us after done: at most 0.00018 mV over the three corners (CI), with done at 89.3 to 104.8 us.
+   * - DR24
+     - moderate (measured)
+     - ready rose five times at tt, first with VREF at 0.38 V.
+     - Hysteresis in the start-up's detector, and ready only with the core current near its final value.
+     - startup bench printing ready's edges; logic bench with a chattering ready.
+     - Made. The start-up has hysteresis on its release, a headroom replica of the op-amp input and a timer; ref_cal waits 16 clocks after ready. CI: one edge of ready at every corner on the 10 us and 1 ms ramps and in the worst adverse case, with VREF at 0.998 to 1.036 of its final value at the first rise on the 10 us ramp and 0.980 to 0.998 on the 1 ms ramp. The logic bench's chatter case passes.
+   * - DR25
+     - moderate (measured)
+     - The 100 mV, 20 MHz square on vdd lowered the calibrated VREF by 1.0 to 1.5 mV, which a peak-to-peak row cannot see.
+     - Find the rectifying node and mend it; a row on the mean shift.
+     - ripple bench printing the mean shift against a copy without the square, at every corner.
+     - Row built (supply_ripple_shift, at most 0.5 mV), unmet and pending. CI: 2.16 mV at tt, 2.45 at ss_cold, 1.65 at ff_hot, against a quiet copy at the same mean supply in the same run. Three attempts (RX before CX, vdd shields, a supply filter) are in doc/failures.md; the best, the filter, gave 1.48 mV at tt and was not kept. A run with the logic's outputs on the quiet supply gave the same shift, so the rectifying node lies inside the analog blocks.
+   * - DR26
+     - moderate (measured)
+     - VREF still moved 0.3 to 0.8 mV in the last 0.5 us before each hold switch opened.
+     - Each state settled to a tenth of a step at the opening, by count or by better damping.
+     - a printed motion figure; a transient calibration of mismatch samples against their DC search.
+     - Figure built (vref_motion, at most 0.3 mV), unmet and pending: CI gives 0.66 to 1.45 mV over the corners (ff_hot worst), 0.94 mV with 1 pF and 1.99 mV with 5 pF at tt. Three attempts are in doc/failures.md; longer counts reached 0.21 mV at ss_cold but 1.23 mV at ff_hot for 12 us more. ``make transient-calibration`` (5 mismatch samples at tt, whole power-ups with the logic in d_cosim on the same dice as the DC search, doc/mismatch.md): 3 samples end at the DC search's code, and 2 one code apart, both where the DC search decided within 0.015 and 0.105 codes of its threshold; VREF's motion before an opening is 0.47 to 1.32 mV on these dice.
+   * - DR27
+     - minor
+     - The curvature plot opened R4 without rebalancing the core, so it showed an unbalanced core at 205 ppm/C.
+     - Compare with the core rebalanced to its best first-order TC without R4.
+     - the curvature record.
+     - CURVATURE_ROW
+   * - DR28
+     - serious (simulated)
+     - A 20 pF filter MIM on VREF with the bypass closed makes the 10 us ramp's start-up 40.5 us at ss_cold.
+     - About 2 MOhm and 10 pF.
+     - startup at every corner with the filter.
+     - Not built yet. The output filter comes with the modes.
+   * - DR29
+     - serious (calculated)
+     - The pin lags VREF by the filter's time constant through the search, so a die near 00000 reaches 1 % only after the settle limit.
+     - The bypass closes again for a counted settle after the last decision and before done.
+     - calibrate at every corner, and transient calibrations of codes near the range ends.
+     - Not built yet. The output filter comes with the modes.
+   * - DR30
+     - serious (calculated)
+     - A retained code applied after the wait, with the bypass opening there, leaves the pin far from its value for too long.
+     - Apply a given code a few clocks after ready, settle with the bypass closed, then open it and raise done.
+     - keep and wake rows at every corner.
+     - Not built yet. The retained code comes with the modes.
+   * - DR31
+     - serious (reasoned)
+     - Swapping the A and B mirror outputs with the op-amp calibrates their ratio at 27 C only; their PTAT tilt remains.
+     - Treated as a level fix; drift fixes chosen from the share record.
+     - drift-share record before and after each fix.
+     - Made. The swap of A and B was not used. The drift fixes (Q1, Q3 and the mirrors' size) were chosen from the share record, and the record after them (doc/drift.md) still ranks A against B first in tilt (6.16 ppm/C), which a TC trim from outside must take.
+   * - DR32
+     - serious (calculated and simulated)
+     - The R4 trim as planned tilts one way only, four bits cannot span the range with corner spread, and small NMOS switches are a large part of their branch at ss, 1.62 V, -40 C.
+     - tc[4:0] centred on today's R4, LSB 0.8 % of its conductance, switches sized at ss, 1.62 V, -40 C.
+     - TC trim step table at every corner and at res high and low; drift record after the trim.
+     - Not built yet. The TC trim comes with the modes.

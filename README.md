@@ -7,7 +7,7 @@ spancal reference is a 0.6 V curvature-compensated bandgap reference for the ref
   |
   +-- ref_startup --------> gate line, ready
   +-- ref_trimdac <-------- code[4:0], half         trim current into s1, s2
-  +-- ref_core: master, mirrors A B C, OUT with RC-fed gate, Q1, Q2 x 24, Q3, R1, R2a/R2b, R4, R3
+  +-- ref_core: master, mirrors A B C, OUT with RC-fed gate, Q1 x 4, Q2 x 96, Q3 x 4, R1, R2a/R2b, R4, R3
   |      taps --> ref_opamp (swap, s1, s2) --> second stage into the master (gate line)
   |      vref ---------------------------------------------------------------> VREF (1 to 5 pF)
   |        +--> ref_hold: sample --> held ----+
@@ -18,7 +18,7 @@ spancal reference is a 0.6 V curvature-compensated bandgap reference for the ref
 
 ![Power-up at tt](doc/calibrate_tt.png)
 
-The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the first trial starts at about 39 us, and done rises at 100.3 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
+The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the first trial starts at about 36 us, and done rises at 97.25 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
 
 ## Results
 
@@ -26,52 +26,58 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 
 | Row | Limit | Result | Worst at | Bench | Source |
 |---|---|---|---|---|---|
-| VREF after calibration, typical | 0.594 to 0.606 V | 0.5993 V | tt | calibrate | extracted core with logic |
-| VREF after calibration, 1 pF and 5 pF on VREF | 0.594 to 0.606 V | 0.5993 V, code 01111 at both | tt | calibrate | extracted core with logic |
-| VREF after calibration, every corner | 0.588 to 0.612 V | 0.5982 to 0.6011 V | ff_hot, ss_cold | calibrate | extracted core with logic |
-| Calibration done and VREF within 1 % | at most 120 us | 95.3 to 105.8 us | ss_cold | calibrate | extracted core with logic |
-| Supply current after calibration | at most 40 uA | 31.3 uA | tt | calibrate | extracted core with logic |
-| TC, box, -40 to 100 C | at most 35 ppm/C | 10.4 to 12.5 ppm/C | tt | tempco | extracted core |
+| VREF after calibration, typical | 0.594 to 0.606 V | 0.5965 V | tt | calibrate | extracted core with logic |
+| VREF after calibration, 1 pF and 5 pF on VREF | 0.594 to 0.606 V | 0.5965 V, code 01111 at both | tt | calibrate | extracted core with logic |
+| VREF after calibration, every corner | 0.588 to 0.612 V | 0.5955 to 0.5965 V | ff_hot | calibrate | extracted core with logic |
+| Calibration done and VREF within 1 % | at most 120 us | 89.3 to 104.8 us | ss_cold | calibrate | extracted core with logic |
+| Supply current after calibration | at most 40 uA | 29.7 uA | tt | calibrate | extracted core with logic |
+| VREF change from 15-20 us to 25-30 us after done | at most 0.1 mV | under 0.0002 mV | tt | calibrate | extracted core with logic |
+| VREF's motion in the 0.5 us before a hold switch opens | at most 0.3 mV | 0.66 to 1.45 mV; 0.94 mV with 1 pF and 1.99 mV with 5 pF at tt (unmet, pending) | ff_hot | calibrate | extracted core with logic |
+| TC, box, -40 to 100 C | at most 35 ppm/C | 12.2 to 13.3 ppm/C | ss_cold | tempco | extracted core |
 | TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | extracted core |
-| VREF sigma after calibration (30 samples) | at most 4 mV | 2.23 mV | tt | mismatch | extracted core |
-| VREF sigma before calibration (30 samples) | printed | 6.18 mV | tt | mismatch | extracted core |
-| PSRR at 10 kHz | at least 45 dB | 50.1 to 56.3 dB | ss_cold | psrr | extracted core |
-| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 0.71 to 0.88 mV | ff_hot | ripple | extracted core |
-| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | noise | extracted core |
-| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 52.5 to 56.9 deg | ss_cold | stability | extracted core |
-| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 52.4 to 56.9 deg | ss_cold | stability | extracted core |
-| Loop gain at 10 Hz, both states | at least 10 | 56 to 87 | ff_hot | stability | extracted core |
-| Start-up from a 10 us ramp | at most 40 us | 21.4 to 30.8 us | ss_cold | startup | extracted core |
-| Start-up from a 1 ms ramp | at most 1040 us | 598 to 878 us | ss_cold | startup | extracted core |
+| TC over mismatch, samples 1 to 10, each at its own search | at most 35 ppm/C | 8.3 to 18.6 ppm/C, sigma 3.2 | sample 1 | drift | extracted core |
+| VREF sigma after calibration (30 samples) | at most 4 mV | 2.08 mV | tt | mismatch | extracted core |
+| VREF sigma before calibration (30 samples) | printed | 6.65 mV | tt | mismatch | extracted core |
+| PSRR at 10 kHz | at least 45 dB | 51.9 to 80.8 dB | ss_cold | psrr | extracted core |
+| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 2.35 to 2.71 mV | ff_hot | ripple | extracted core |
+| Shift of VREF's mean under that square | at most 0.5 mV | 1.65 to 2.45 mV (unmet, pending) | ss_cold | ripple | extracted core |
+| Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.65 and 0.74 uV/rtHz | tt, 100 C | noise | extracted core |
+| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 50.2 to 52.3 deg | ss_cold | stability | extracted core |
+| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 50.2 to 52.3 deg | ss_cold | stability | extracted core |
+| Loop gain at 10 Hz, both states | at least 10 | 61 to 95 | ff_hot | stability | extracted core |
+| Start-up from a 10 us ramp | at most 40 us | 21.1 to 32.2 us | ss_cold | startup | extracted core |
+| Start-up from a 1 ms ramp | at most 1040 us | 588 to 910 us | ss_cold | startup | extracted core |
 | Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | extracted core |
-| Model against transistors, -40 to 100 C, codes 0, 16 and 31, 1.62 and 1.98 V | at most 1.5 mV | 0.66 mV | code 31, 1.98 V, -40 C | model | model against extracted core |
+| Edges of ready, 10 us and 1 ms ramps and the worst adverse case | one | one | | startup | extracted core |
+| VREF at the first rise of ready, over its final value | 0.95 to 1.05 | 0.980 to 1.036 | ff_hot | startup | extracted core |
+| Model against transistors, -40 to 100 C, codes 0, 16 and 31, 1.62 and 1.98 V | at most 1.5 mV | 0.49 mV | code 31, 1.62 V, 100 C | model | model against extracted core |
 | Logic bench failures | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset | 0 | 0 | | logic | RTL |
-| Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.2 ns | | flow | routed layout |
-| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.099 ns | | flow | routed layout |
+| Setup slack, slow and fast, 5 % derate | at least 0 ns | 19.3 ns | | flow | routed layout |
+| Hold slack, slow and fast, 5 % derate | at least 0 ns | 0.112 ns | | flow | routed layout |
 | Violations after detailed routing | 0 | 0 | | flow | routed layout |
-| TC of ref_core alone, trim sources open (`signoff run signoff/ref_core.toml`) | at most 35 ppm/C | 7.8 to 12.9 ppm/C | ff_hot | core_tc | extracted core |
+| TC of ref_core alone, trim sources open (`signoff run signoff/ref_core.toml`) | at most 35 ppm/C | 10.3 to 17.4 ppm/C | ff_hot | core_tc | extracted core |
 | DRC (Magic and KLayout) and LVS of ref_core (`signoff run signoff/ref_core.toml`) | clean | clean | | drc, lvs | drawn core |
 
-The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). The same runs print the gain from op-amp offset to VREF (G = 12.9, from the trim step) and the trim step at VREF (2.88 to 3.22 mV). The noise bench also prints the shares of the output noise power at 10 kHz from the op-amp pair (about 0.18 to 0.19) and from the tap resistors (about 0.24). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. Three more planted faults are run by signoff in copies of the project: one Q2 of the drawn core left unwired, which LVS catches; one unit of the trim DAC's MSB cell wired to bit 3, which bends the trim so that the model misses the transistors by 6.8 mV; and the kept bit of ref_cal taken from the inverted comparator, which the logic testbench catches.
+The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). Under mismatch the figure is each die's own search (the row on samples 1 to 10, and the 30-sample record in doc/drift.md). The tempco runs print the gain from op-amp offset to VREF (G = 12.3, from the trim step) and the trim step at VREF (2.60 to 2.94 mV). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. Three more planted faults are run by signoff in copies of the project: one Q2 of the drawn core left unwired, which LVS catches; one unit of the trim DAC's MSB cell wired to bit 3, which bends the trim so that the model misses the transistors; and the kept bit of ref_cal taken from the inverted comparator, which the logic testbench catches.
 
-Extraction moved few figures. On the schematics the same run gave PSRR at 10 kHz of 51.5 to 54.6 dB and a ripple of 0.26 to 0.30 mV. The change comes from the capacitance that the op-amp's compensation nodes and the supply tracks gained (doc/crossings.md). VREF after calibration, TC, noise, phase margin and start-up moved by under 1 mV, 0.2 ppm/C, 0.2 %, 0.6 degrees and 1.3 us.
+Two rows of the project's own are unmet after three recorded attempts each, and stand in signoff/pending with their best figures, so that spancal_ref ends in SIGNOFF OPEN (ref_core in SIGNOFF PASS): VREF's motion before an opening (at every corner and with 1 and 5 pF), and the shift of VREF's mean under the supply square (doc/failures.md). The rows of the specification are all met.
 
-The 200-sample mismatch record and the seven corner crossings outside CI are in doc/mismatch.md and doc/crossings.md. The crossings were run again on the extracted core. The calibration record on the model is in the datasheet. Every row of the specification is built and met, so signoff/pending, which CI prints, is empty, and both configurations end in SIGNOFF PASS.
+The records outside CI are in doc/drift.md (drift over 30 mismatch samples and the share record), doc/mismatch.md (200 mismatch samples) and doc/crossings.md (seven corner crossings, run on an earlier core and not run again since the core was resized). The calibration record on the model is in the datasheet.
 
 ## Drawn core
 
 ![ref_core layout](doc/layout.png)
 
-ref_core, with ref_opamp inside it, is drawn by layout/ref_core.tcl, which `make` runs in Magic to write build/layout/ref_core.gds. The script places the kit's own devices with magic::gencell and wires them. The core is 632.7 x 345.2 um (218,476 um2, from `signoff run signoff/ref_core.toml`). The plot is written by tools/plot_layout.py from that GDS.
+ref_core, with ref_opamp inside it, is drawn by layout/ref_core.tcl, which `make` runs in Magic to write build/layout/ref_core.gds. The script places the kit's own devices with magic::gencell and wires them. The core is 795.7 x 345.2 um (274,760 um2, from `signoff run signoff/ref_core.toml`). The plot is written by tools/plot_layout.py from that GDS.
 
 | Group | Arrangement |
 |---|---|
-| Q1, 24 Q2, Q3 | 7 x 7 array of pnp_05v5_W3p40L3p40, Q1 at the centre of the inner 5 x 5 with the 24 Q2 around it, a ring of dummies with Q3 at the middle of the top side, and a p-tap guard ring |
-| R1, R2a and R2b of both sides, R4A, R4B, R3 | one row of 90 equal bars (W 5.73 um, L 145 um) with two dummies at each end, R2 of sides A and B interleaved A B B A, R4A and R4B mirrored about the centre of R2 |
-| master, A, B, C and OUT | one row D MM A B O O A B B O A MC D, so that A, B and OUT share a centroid, with the OUT gate capacitor and its resistor above |
+| four Q1, 96 Q2, four Q3 | 12 x 12 array of pnp_05v5_W3p40L3p40: Q1 the centre 2 x 2 of the inner 10 x 10, the 96 Q2 the rest of it, a ring of dummies with Q3 at the middle of each side, so that the three share a centroid, and a p-tap guard ring |
+| R1, R2 of both sides, R4A, R4B, R3 | one row of 91 equal bars (W 5.73 um, L 145 um) with two dummies at each end, in the order R3, R4A, R2, R4B, R1 |
+| master, A, B, C and OUT | one row D MM A B O O A B B O A C C D, each of A, B, OUT and C a stack of two halves of L = 14 um with its middle node on a track of its own between vdd shields, so that A, B and OUT share a centroid; the OUT gate capacitor and its resistor above |
 | op-amp pair and load | MP1 and MP2 as A B B A halves with dummies on the tail, MN1 and MN2 likewise with dummies on vss, and a p-tap guard ring round the op-amp |
-| CC and CX | four units each in one row, same orientation |
+| CC and CX | four units each in one row, same orientation, CX reached from vdd through RX |
 
 The blocks meet through a channel of metal5 tracks, one for each net, reached by metal4 risers. The ports of ref_core are labelled on metal5 at the left edge. signoff/ref_core.toml judges the drawn core alone: DRC in Magic and KLayout, LVS, extraction of capacitance, and the TC of the core by itself. spancal_ref simulates the extracted core in place of the schematic, so every row of the project's configuration is judged with it.
 
@@ -95,12 +101,15 @@ make test
 
 It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses.
 
-Five records run outside CI, because they take longer than CI can afford.
+Eight records run outside CI, because they take longer than CI can afford.
 
 | Command | Record |
 |---|---|
 | `bash records/run_crossings.sh` | every bench at seven more corner crossings (doc/crossings.md) |
 | `make mismatch-long` | the mismatch bench on 200 samples at tt, with a summary (doc/mismatch.md) |
+| `make drift-record` | the box TC of 30 mismatch samples at tt, each at its own search, in both swap states (doc/drift.md) |
+| `make shares` | each device group's share of the TC spread and of the calibrated VREF's spread, from one-sigma shifts (doc/drift.md) |
+| `make transient-calibration` | whole power-up calibrations of 5 mismatch samples in d_cosim against their DC search (doc/mismatch.md) |
 | `signoff sim records/offset.toml offset --corner tt --schematic` | each op-amp device's share of the offset that the trim must cover |
 | `make model-calibration` | ref_cal in d_cosim against ref_model through 1,000 calibrations with seeded offsets (doc/datasheet.md) |
 | `bash records/run_curvature.sh` | VREF against temperature at the three corners, with and without R4 (doc/datasheet.md) |
@@ -113,10 +122,10 @@ Five records run outside CI, because they take longer than CI can afford.
 
 | Cell | View | Ports | Function |
 |---|---|---|---|
-| ref_core | xschem, Magic layout | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT, Q1, 24 Q2, Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
+| ref_core | xschem, Magic layout | vdd vss gate drive s1 s2 swap vref | master, mirrors A, B, C and OUT (each a stack of two halves), four Q1, 96 Q2, four Q3, R1, R2a and R2b, R4, R3, OUT's gate RC, and the ref_opamp instance |
 | ref_opamp | xschem, Magic layout inside ref_core | vdd vss inp inn out bias swap s1 s2 | LVT PMOS pair with source resistors, degenerated NMOS mirror load, swap switches, NMOS second stage into the master, Miller CC with nulling resistor, cancel capacitor CX |
 | ref_trimdac | xschem | vdd vss gate code4 code3 code2 code1 code0 half s1 s2 | binary sink cells of 1 to 16 units and a half unit, steered by PMOS switches to s1 (bit set) or s2 |
-| ref_startup | xschem | vdd vss gate ready | pulls the gate line down until a copy of the core current trips a detector, then lets go and raises ready |
+| ref_startup | xschem | vdd vss gate ready | pulls the gate line down until a copy of the core current trips a detector with hysteresis, then lets go; a headroom replica of the op-amp input and a timer hold ready low until the core current is near its final value |
 | ref_hold | xschem | vdd vss vref sample track held tracked | two equal tracks from VREF, each a transmission gate with half-size dummies into a 2 pF MIM capacitor, drawn as a matched pair |
 | ref_comparator | xschem | vdd vss inp inn strobe cmp | PMOS-input StrongARM with an SR latch, cmp high when inp is above inn |
 | ref_analog | SPICE | vdd vss vref swap sample track strobe code4 code3 code2 code1 code0 half cmp ready | the leaves and their wiring |
@@ -129,7 +138,7 @@ The IP's pins are vdd, vss, vref, clk (2 MHz), rst_n (the chip's power-on reset,
 
 ## Calibration
 
-ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 40 clocks. It decides five bits, MSB first, in the steps below. The first trial follows the largest code step of the search, from 11111 to 10000, so it tracks for 18 clocks instead of 10. The counts are parameters of ref_cal.
+ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 16 clocks. It decides five bits, MSB first, in the steps below. The first trial follows the largest code step of the search, from 11111 to 10000, so it tracks for 18 clocks instead of 10. The counts are a parameter table of ref_cal, one field of tracking and one of settling for each trial.
 
 | Step | swap | sample | track | strobe | Clocks at 2 MHz |
 |---|---|---|---|---|---|

@@ -1,5 +1,7 @@
 # Corner crossings
 
+These runs were made on the design before commit 0ec3d00 (Q1 and Q3 of one unit, single-device mirrors) and have not been repeated on the present design; its three corners are judged in CI, and over mismatch in doc/drift.md and doc/mismatch.md.
+
 Each block's shortest testbench was run at seven crossings of the corners that the specification's ranges allow, besides the three corners that CI runs. These runs are outside CI. You can repeat them with `bash records/run_crossings.sh`, which runs `signoff sim records/crossings.toml BENCH --corner CROSSING` for every bench and crossing (records/crossings.toml is the project's configuration with seven more corners) and leaves its logs in build/crossings. The figures below come from that script with ref_core drawn and extracted (capacitance only), as spancal_ref simulates it now. The hold, trimdac and comparator benches hold no ref_core, so their figures are those of the schematics.
 
 | Crossing | Process | vdd | Temperature | Passives |

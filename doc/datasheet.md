@@ -35,21 +35,23 @@ The counts of ref_cal are set for a 2 MHz clock, so that VREF settles for five m
 
 ## Calibration sequence
 
-After rst_n and ready (from the start-up circuit) are both high, ref_cal waits 40 clocks at the reset code 11111, which starts the core at the end of the trim range that raises its current. It then decides five bits, MSB first. For each trial bit both hold capacitors track VREF in state 0 (10 clocks, 18 for the MSB), the sample switch opens, the op-amp is swapped to state 1 and settles (10 clocks) while the track capacitor follows, the track switch opens, and the comparator is strobed. The bit is kept when VREF in state 1 is above VREF in state 0. At the end ref_cal switches on the half-weight cell, returns to state 0 with both switches open and raises done.
+After rst_n and ready (from the start-up circuit) are both high, ref_cal waits 16 clocks at the reset code 11111, which starts the core at the end of the trim range that raises its current. It then decides five bits, MSB first. For each trial bit both hold capacitors track VREF in state 0 (10 clocks, 18 for the MSB), the sample switch opens, the op-amp is swapped to state 1 and settles (10 clocks) while the track capacitor follows, the track switch opens, and the comparator is strobed. The bit is kept when VREF in state 1 is above VREF in state 0. At the end ref_cal switches on the half-weight cell, returns to state 0 with both switches open and raises done. The counts are a table in ref_cal, one field for each trial.
 
 | Phase | Clocks | Time at 2 MHz |
 |---|---|---|
 | ready synchronised | 2 | 1 us |
-| wait at 11111 | 40 | 20 us |
+| wait at 11111 | 16 | 8 us |
 | MSB trial | 31 | 15.5 us |
 | each of the other four trials | 23 | 11.5 us |
-| total from ready to done | 165 | 82.5 us |
+| total from ready to done | 141 | 70.5 us |
 
-From a 10 us supply ramp, the core has started (VREF within 1 % at the reset code) 21 to 31 us after the ramp starts, and calibration is done with VREF within 1 % of its final value 95 to 106 us after the ramp starts (calibrate, all corners). If ready drops before done (a supply dip), ref_cal returns to the reset code and starts again.
+The start-up raises ready once, with the core current near its final value (one edge at every corner, with VREF at 0.98 to 1.04 of its final value at that rise). From a 10 us supply ramp, the core has started (VREF within 1 % at the reset code) 21.1 to 32.2 us after the ramp starts (startup), and calibration is done with VREF within 1 % of its final value 89.3 to 104.8 us after the ramp starts (calibrate, all corners). If ready drops before done (a supply dip), ref_cal returns to the reset code and starts again.
+
+VREF has not fully stopped moving when the hold switches open: over the 0.5 us before an opening it still moves by 0.66 to 1.45 mV over the corners with 2 pF, 0.94 mV with 1 pF and 1.99 mV with 5 pF at tt (calibrate), against a design target of 0.3 mV, a tenth of a step. The decisions near balance then depend slightly on timing. A transient calibration of mismatch samples against their DC search is in doc/mismatch.md.
 
 ![Power-up at tt](calibrate_tt.png)
 
-The trim range is 15.5 steps either side of the middle, 0.236 mV a step at the op-amp input and about 3.05 mV at VREF at tt. The op-amp's offset has a sigma of 0.51 mV (2.16 steps, offset-share record on the schematics), and the codes that calibration keeps over the 200-sample mismatch record spread by 2.29 steps, so the range covers about 7 sigma.
+The trim range is 15.5 steps either side of the middle, 0.2245 mV a step at the op-amp input and 2.77 mV at VREF at tt (2.60 to 2.94 mV over the corners, tempco). The op-amp's offset has a sigma of 0.51 mV (2.3 steps, offset-share record on the schematics), and the codes that calibration keeps over the 200-sample mismatch record spread by CODE_SIGMA steps, so the range covers about 7 sigma.
 
 ## Characteristics
 
@@ -57,35 +59,61 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 
 | Parameter | Conditions | Limit | Result | Worst at | Source |
 |---|---|---|---|---|---|
-| VREF after calibration | tt, 2 pF | 0.594 to 0.606 V | 0.5993 V | tt | extracted |
-| VREF after calibration | tt, 1 pF and 5 pF | 0.594 to 0.606 V | 0.5993 V, code 01111 | tt | extracted |
-| VREF after calibration | every corner | 0.588 to 0.612 V | 0.5982 to 0.6011 V | ff_hot | extracted |
-| Calibration done, VREF within 1 % | from a 10 us ramp | at most 120 us | 95.3 to 105.8 us | ss_cold | extracted |
-| Supply current after calibration | tt | at most 40 uA | 31.3 uA | tt | extracted |
-| Temperature coefficient, box | -40 to 100 C, code held from 27 C | at most 35 ppm/C | 10.4 to 12.5 ppm/C | tt | extracted |
+| VREF after calibration | tt, 2 pF | 0.594 to 0.606 V | 0.5965 V | tt | extracted |
+| VREF after calibration | tt, 1 pF and 5 pF | 0.594 to 0.606 V | 0.5965 V, code 01111 | tt | extracted |
+| VREF after calibration | every corner | 0.588 to 0.612 V | 0.5955 to 0.5965 V | ff_hot | extracted |
+| Calibration done, VREF within 1 % | from a 10 us ramp | at most 120 us | 89.3 to 104.8 us | ss_cold | extracted |
+| VREF settled after done | change from 15-20 us to 25-30 us after done | at most 0.1 mV | under 0.0002 mV | tt | extracted |
+| Supply current after calibration | tt | at most 40 uA | 29.7 uA | tt | extracted |
+| Temperature coefficient, box | -40 to 100 C, code held from 27 C | at most 35 ppm/C | 12.2 to 13.3 ppm/C | ss_cold | extracted |
 | Temperature coefficient, stretch goal | tt | at most 15 ppm/C | 12.5 ppm/C | tt | extracted |
-| VREF sigma after calibration | tt, 30 samples | at most 4 mV | 2.23 mV | tt | extracted |
-| VREF sigma before calibration | tt, 30 samples | printed | 6.18 mV | tt | extracted |
-| VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | 2.89 and 7.08 mV, 592.25 to 609.67 mV | tt | extracted |
-| PSRR | 10 kHz | at least 45 dB | 50.1 to 56.3 dB | ss_cold | extracted |
-| Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 0.71 to 0.88 mV | ff_hot | extracted |
-| Output noise | 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.70 and 0.79 uV/rtHz | tt, 100 C | extracted |
-| Phase margin | both swap states, codes 0 and 31 | at least 45 deg | 52.4 to 56.9 deg | ss_cold | extracted |
-| Loop gain at 10 Hz | both swap states, codes 0 and 31 | at least 10 | 56 to 87 | ff_hot | extracted |
-| Start-up | 10 us ramp | at most 40 us | 21.4 to 30.8 us | ss_cold | extracted |
-| Start-up | 1 ms ramp | at most 1040 us | 598 to 878 us | ss_cold | extracted |
+| Temperature coefficient over mismatch | tt, samples 1 to 10, each at its own code | at most 35 ppm/C | 8.3 to 18.6 ppm/C, sigma 3.2 | sample 1 | extracted |
+| Temperature coefficient over mismatch (`make drift-record`) | tt, 30 samples | at most 35 ppm/C, sigma at most 5 | 7.0 to 21.4 ppm/C, mean 13.0, sigma 3.55 | sample 15 | extracted |
+| VREF sigma after calibration | tt, 30 samples | at most 4 mV | 2.08 mV | tt | extracted |
+| VREF sigma before calibration | tt, 30 samples | printed | 6.65 mV | tt | extracted |
+| VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | MISMATCH_LONG_CELL | tt | extracted |
+| PSRR | 10 kHz | at least 45 dB | 51.9 to 80.8 dB | ss_cold | extracted |
+| Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 2.35 to 2.71 mV | ff_hot | extracted |
+| Shift of VREF's mean under that square | against a copy without it at the same mean supply | at most 0.5 mV (design target) | 1.65 to 2.45 mV, unmet | ss_cold | extracted |
+| VREF's motion before a hold switch opens | last 0.5 us, 2 pF; 1 and 5 pF at tt | at most 0.3 mV (design target) | 0.66 to 1.45 mV; 0.94 and 1.99 mV, unmet | ff_hot | extracted |
+| Output noise | 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.65 and 0.74 uV/rtHz | tt, 100 C | extracted |
+| Phase margin | both swap states, codes 0 and 31 | at least 45 deg | 50.2 to 52.3 deg | ss_cold | extracted |
+| Loop gain at 10 Hz | both swap states, codes 0 and 31 | at least 10 | 61 to 95 | ff_hot | extracted |
+| Start-up | 10 us ramp | at most 40 us | 21.1 to 32.2 us | ss_cold | extracted |
+| Start-up | 1 ms ramp | at most 1040 us | 588 to 910 us | ss_cold | extracted |
 | Start-up current after start | | at most 50 nA | 0.002 nA | ff_hot | extracted |
-| Gain from op-amp offset to VREF (G) | every corner | printed | 12.9 | | extracted |
-| Trim step at VREF | every corner | printed | 2.88 to 3.22 mV | | extracted |
-| Model against transistors | tt, -40 to 100 C, codes 0, 16, 31, 1.62 and 1.98 V | at most 1.5 mV | 0.66 mV | code 31, 1.98 V, -40 C | model and extracted |
+| Edges of ready | 10 us and 1 ms ramps, adverse codes | one | one | | extracted |
+| Gain from op-amp offset to VREF (G) | every corner | printed | 12.3 | | extracted |
+| Trim step at VREF | every corner | printed | 2.60 to 2.94 mV | | extracted |
+| Model against transistors | tt, -40 to 100 C, codes 0, 16, 31, 1.62 and 1.98 V | at most 1.5 mV | 0.49 mV | code 31, 1.62 V, 100 C | model and extracted |
 | Logic testbench failures | | 0 | 0 | | RTL |
 | Unknown outputs after reset | | 0 | 0 | | RTL |
-| Setup and hold slack, slow and fast, 5 % derate | | at least 0 ns | 19.2 and 0.099 ns | | routed |
-| TC of ref_core alone (`signoff run signoff/ref_core.toml`) | trim sources open | at most 35 ppm/C | 7.8 to 12.9 ppm/C | ff_hot | extracted |
+| Setup and hold slack, slow and fast, 5 % derate | | at least 0 ns | 19.3 and 0.112 ns | | routed |
+| TC of ref_core alone (`signoff run signoff/ref_core.toml`) | trim sources open | at most 35 ppm/C | 10.3 to 17.4 ppm/C | ff_hot | extracted |
 | DRC and LVS of ref_core (`signoff run signoff/ref_core.toml`) | | clean | clean | | drawn |
-| Area of ref_core (`signoff run signoff/ref_core.toml`) | | reported | 632.7 x 345.2 um, 218,476 um2 | | drawn |
+| Area of ref_core (`signoff run signoff/ref_core.toml`) | | reported | 795.7 x 345.2 um, 274,760 um2 | | drawn |
 
-Seven more crossings of process, supply, temperature and passives (`bash records/run_crossings.sh`, on the extracted core) hold every limit. Their worst cases are a PSRR of 45.9 dB at 10 kHz (fs, 1.62 V, 100 C), a phase margin of 49.4 degrees (ss, 1.62 V, -40 C, low passives), a TC of 15.3 ppm/C (fs, 1.62 V) and a ripple of 0.94 mV (ff, 1.62 V, 100 C). They are listed in crossings.md, and the 200-sample mismatch record is in mismatch.md. The calibration record on the model is described under Model below.
+The two rows marked unmet are the project's own design targets beyond the specification; they stand in signoff/pending with their best figures after three recorded attempts each (doc/failures.md).
+
+Seven more crossings of process, supply, temperature and passives (`bash records/run_crossings.sh`, on the extracted core of an earlier design, before Q1, Q3 and the mirrors were resized, and not run again since) held every limit. Their worst cases are a PSRR of 45.9 dB at 10 kHz (fs, 1.62 V, 100 C), a phase margin of 49.4 degrees (ss, 1.62 V, -40 C, low passives), a TC of 15.3 ppm/C (fs, 1.62 V) and a ripple of 0.94 mV (ff, 1.62 V, 100 C). They are listed in crossings.md, the 200-sample mismatch record is in mismatch.md, and the drift records are in drift.md. The calibration record on the model is described under Model below.
+
+## Drift and accuracy over mismatch
+
+A die is one mismatch sample, so drift and accuracy are judged over fixed-seed samples at tt (doc/drift.md, doc/mismatch.md).
+
+Drift: over 30 samples (`make drift-record`, extracted core), each held at the code that its own search finds at 27 C and untrimmed in temperature, the box TC is 6.98 to 21.36 ppm/C, with a mean of 12.96 and a sigma of 3.55 ppm/C. The largest shares of the TC spread (`make shares`) are the A against B mirror (6.16 ppm/C), Q1 (5.57), the OUT mirror (3.27) and the op-amp load (2.82), which neither the swap nor the flat trim removes.
+
+Accuracy: calibration removes what the swap flips, the op-amp's offset, and leaves the rest. The share record splits the calibrated VREF's spread at tt as follows (one-sigma shifts of every device, in RSS):
+
+| Part of the calibrated spread | Sigma at VREF |
+|---|---|
+| errors that the swap does not flip: A against B mirror 1.45 mV, OUT mirror 0.90 mV, R2 0.37 mV, trim DAC 0.30 mV, Q1 0.21 mV, the rest under 0.12 mV each | 1.80 mV |
+| comparator's threshold on the two hold capacitors, as it reaches VREF | 0.84 mV |
+| trim step (step / sqrt 12) | 0.80 mV |
+| op-amp, after calibration | 0.08 mV |
+| all, RSS | 2.16 mV |
+
+Sampled, the 30 samples of CI give 2.08 mV after calibration and MISMATCH_LONG_SHORT. The errors that do not flip are the largest part: a smaller comparator threshold or a finer step would take the spread down to about 1.8 mV at most.
 
 ## Curves
 
@@ -97,11 +125,11 @@ VREF against temperature at the three corners, with the code that calibration fi
 
 ![PSRR against frequency](psrr.png)
 
-Supply rejection from vdd to VREF with 2 pF on VREF (psrr bench). The rejection is above 59 dB up to 1 kHz and 50 dB or more at 10 kHz. It falls to between 3 and 15 dB near 250 kHz and recovers above that, so supply noise in that band must be kept small by the supply itself.
+Supply rejection from vdd to VREF with 2 pF on VREF (psrr bench, `make plots`, which runs `signoff sim signoff/spancal_ref.toml psrr --corner tt,ss_cold,ff_hot`). The rejection is 58 to 62 dB at 1 kHz and 52 to 81 dB at 10 kHz. It falls to 7.5 dB at ss_cold (251 kHz), 11.0 dB at tt (224 kHz) and 13.2 dB at ff_hot (200 kHz), where the loop's gain has fallen and OUT's gate filter has not yet taken over, and recovers above that. Supply noise in that band must be kept small by the supply itself until the output filter comes with the modes.
 
 ![Noise against frequency](noise.png)
 
-Output noise density on VREF (noise bench), at code 10000 in state 0 with the hold switches open. Flicker noise dominates below about 1 kHz. At 10 kHz the op-amp pair gives about 0.19 and the tap resistors about 0.24 of the noise power, and the other devices the rest. Note that ngspice has no periodic noise analysis, so the noise of the clocked circuit during calibration is not covered. After done the strobe stays low and both switches stay open, so these curves apply.
+Output noise density on VREF (noise bench, `make plots`, at tt and ff_hot, 27 and 100 C), at code 10000 in state 0 with the hold switches open. Flicker noise dominates below about 1 kHz. At 10 kHz the density is 0.65 uV/rtHz at tt and 27 C and 0.74 uV/rtHz at tt and 100 C; the op-amp pair gives about 0.20 and the tap resistors about 0.17 of the noise power, and the other devices the rest. Note that ngspice has no periodic noise analysis, so the noise of the clocked circuit during calibration is not covered. After done the strobe stays low and both switches stay open, so these curves apply.
 
 ![Mismatch histogram](mismatch.png)
 
@@ -123,22 +151,22 @@ The model bench (benches/model.py, run by signoff at tt) fits the parameters fro
 
 | Fitted figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VEB1 at 27 C | 697.76 mV | 698.56 mV | 697.07 mV |
-| VEB3 at 27 C | 705.69 mV | 706.49 mV | 705.01 mV |
-| Q1 current exponent | 0.994 | 0.972 | 1.019 |
-| Q3 current exponent | 0.208 | 0.186 | 0.233 |
-| mirror ratio | 1.0055 | 1.0056 | 1.0054 |
-| G at 27 C | 12.93 | 12.95 | 12.92 |
-| input-referred step | 0.2361 mV | 0.2220 mV | 0.2496 mV |
-| line regulation | 0.65 mV/V | 0.72 mV/V | 0.57 mV/V |
-| worst error | 0.66 mV | 0.78 mV | 0.75 mV |
+| VEB1 at 27 C | 661.46 mV | 662.27 mV | 660.75 mV |
+| VEB3 at 27 C | 668.44 mV | 669.25 mV | 667.73 mV |
+| Q1 current exponent | 0.977 | 0.956 | 1.001 |
+| Q3 current exponent | 0.216 | 0.194 | 0.239 |
+| mirror ratio | 1.0293 | 1.0295 | 1.0291 |
+| G at 27 C | 12.36 | 12.38 | 12.34 |
+| input-referred step | 0.2243 mV | 0.2099 mV | 0.2383 mV |
+| line regulation | 0.81 mV/V | 0.85 mV/V | 0.77 mV/V |
+| worst error | 0.49 mV | 0.49 mV | 0.56 mV |
 
-The tt column is from `signoff run`, the other two from `signoff sim signoff/spancal_ref.toml model --corner CORNER`. At the crossings sf_lowvdd_cold (sf, 1.62 V, -40 C) and fs_lowvdd_hot (fs, 1.62 V, 100 C) the worst error is 0.86 and 0.76 mV (`signoff sim records/crossings.toml model --corner CORNER`), each at code 31, 1.98 V, -40 C.
+The tt column is from `signoff run`, the other two from `signoff sim signoff/spancal_ref.toml model --corner CORNER`. The crossings sf_lowvdd_cold and fs_lowvdd_hot gave a worst error of 0.86 and 0.76 mV on the design before the core was resized (`signoff sim records/crossings.toml model --corner CORNER`), and were not run again.
 
-`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws an op-amp offset (0.51 mV sigma, from the offset-share record) and a comparator threshold at VREF (3.53 mV sigma, from the mismatch bench on the extracted core) from a fixed seed. All 1,000 runs ended with done, 82.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10110 with a sigma of 2.26 steps. VREF after calibration has a mean of 599.62 mV and a sigma of 2.12 mV (6.50 mV without calibration), from 591.46 to 605.57 mV. The offsets and thresholds are drawn from two separate seeded streams, so the first N runs are the same whatever the number of runs asked for.
+`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws, from a fixed seed, an op-amp offset (0.51 mV sigma, from the offset-share record), a comparator threshold at VREF (1.15 mV sigma, from the 30 samples of the mismatch bench in CI) and a level that the swap does not flip (1.80 mV sigma at VREF, the share record's level shares of every group but the comparator and the hold pair). The level moves VREF in both states alike, so it leaves the decisions alone and adds to VREF after calibration. All 1,000 runs ended with done, 70.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10111 with a sigma of 2.29 steps. VREF after calibration has a sigma of 2.14 mV around 596.96 mV, from 590.73 to 603.22 mV, against MODEL_AGREE; without the level that does not flip it would be 1.01 mV, which is what the swap, the comparator and the trim step leave (6.22 mV without calibration). Every run stays inside 0.588 to 0.612 V. Each spread has its own seeded stream, so the first N runs are the same whatever the number of runs asked for.
 
 ## Layout
 
 ![ref_core layout](layout.png)
 
-ref_core, with the op-amp inside it, is drawn by layout/ref_core.tcl in Magic and takes 632.7 x 345.2 um (218,476 um2). The PNP array is a 7 x 7 common centroid, the 90 resistor units lie in one row with dummies at both ends, and the mirror row places A, B and OUT on a common centroid. The other leaves and ref_cal are not drawn yet.
+ref_core, with the op-amp inside it, is drawn by layout/ref_core.tcl in Magic and takes 795.7 x 345.2 um (274,760 um2). The PNP array is 12 x 12 with Q1, Q2 and Q3 on one centroid, the 91 resistor units lie in one row with dummies at both ends, and the mirror row places the stacks of A, B and OUT on a common centroid. The other leaves and ref_cal are not drawn yet.

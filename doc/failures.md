@@ -178,3 +178,15 @@ The 100 mV, 20 MHz square on vdd lowers the calibrated VREF's mean, against a co
 A further run with the logic's buffered outputs on the quiet supply and the square on the analog alone gave the same shift (-2.123 against -2.129 mV over 10 to 11 us at tt), so the rectifying node is inside the analog blocks, not on the control lines. It was not found further in the time given to it. The row stays in signoff/pending with its best figure.
 
 The bench itself was slow: two copies at reltol 1e-6 for 30 us took over 30 minutes a corner with the machine loaded, because the square's start raised the mean supply by 50 mV, and the loop's answer to that step, where the rejection is weak near 250 kHz, swung VREF by +3 to -5 mV and took more than 10 us to die out. The added source now sits at the square's mean, 50 mV, until the square starts, and the quiet copy runs at the same mean supply, so the shift builds up in about 5 us; the bench runs for 16 us at reltol 1e-5 and 0.5 ns steps, about 10 minutes a corner on a loaded machine. At ss_cold it reads -2.449 mV, against -2.43 mV from the 30 us run at reltol 1e-6.
+
+## Ready chattered at start-up
+
+The start-up's detector raised ready five times from 18.25 to 18.96 us at tt, the first while VREF was 0.38 V (DR24). The detector had no hysteresis, so it crossed its threshold several times as the core came up. The detector now has hysteresis on its release, a replica of the op-amp's input headroom, and a timer, so that ready rises once with the core current near its final value (commit 133ab65); the timer's capacitor was raised to 2.8 pF so that ready also waits for VREF at ff, 1.62 V, 100 C (commit 2f19e0d). The startup bench prints the edges of ready and VREF at its first rise, with rows on one edge; ref_cal now waits 16 clocks after ready (commit 7e062cf), and the logic bench has a case with a chattering ready.
+
+## Calibrated VREF read while it still moved
+
+The calibrate bench averaged VREF over 105 to 110 us, but at ss_cold done came at 105.75 us, with VREF still falling 0.5 mV/us, so the row read 0.60112 V where VREF settles at 0.59945 V (DR23). The bench now reads VREF and the supply current 15 to 20 us after done in a run of 140 us, and the row vref_settled checks that VREF moves by at most 0.1 mV between that reading and one 10 us later (commit 767d135).
+
+## Swap line coupled into the core
+
+The swap line ran through the drawn core beside drive and s1, and its edges coupled into both at every swap. The track was moved to the bottom of the core's channel, beside vss (commit 133ac8f).

@@ -44,3 +44,25 @@ Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst sa
 ## Reading the records
 
 The code spread of 2.26 to 2.29 steps agrees with the offset-share record (2.16 steps at tt), so the range of 15.5 steps either side covers about 7 sigma of the op-amp's offset. The comparator's threshold is the largest term after calibration. A threshold t moves the calibrated VREF by about t/2, so its 3.1 to 3.3 mV sigma gives about 1.6 mV, against 1.0 mV in the plan's budget. The calibration record on the model (doc/datasheet.md), which draws the op-amp offset and the comparator threshold from these spreads, gives 2.12 mV after calibration over 1,000 runs.
+
+## Transient calibration of mismatch samples
+
+`make transient-calibration` runs
+
+```
+signoff sim records/transient_calibration.toml transient --corner tt --samples 5 -j 2 --out build/transient_calibration
+python3 records/transient_calibration.py --summary build/transient_calibration/spec/transient --samples 5
+```
+
+For each of samples 1 to 5 it makes the mismatch bench's DC search, then a whole power-up calibration of the same die with ref_cal in d_cosim (the calibrate bench with the IP placed first, so that ngspice draws the same mismatch; the threshold shifts of 26 devices are printed in both decks and must agree). A transient code may differ from the DC code by one only where the DC search made a decision within a quarter of a code of its threshold. On the present design:
+
+| sample | DC code | transient code | closest DC decision (codes) | VREF, DC (V) | VREF (V) | done (us) | motion (mV) | devices drawn alike | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10000 | 01111 | 0.015 | 0.59806 | 0.59525 | 97.25 | 1.316 | 26 | one code apart, DC decision near its threshold |
+| 2 | 01101 | 01101 | 0.042 | 0.59648 | 0.59648 | 97.25 | 0.815 | 26 | same code |
+| 3 | 10000 | 10000 | 0.260 | 0.59850 | 0.59849 | 97.75 | 1.100 | 26 | same code |
+| 4 | 01110 | 01110 | 0.171 | 0.60041 | 0.60041 | 97.25 | 0.838 | 26 | same code |
+| 5 | 10100 | 10011 | 0.105 | 0.60288 | 0.60006 | 98.25 | 0.466 | 26 | one code apart, DC decision near its threshold |
+
+Three samples end at the DC code with VREF within 0.01 mV of the DC search's. Samples 1 and 5 end one code lower, where the DC search decided within 0.015 and 0.105 codes of its threshold; that close, VREF's remaining motion before the openings (0.47 to 1.32 mV on these dice, against the design target of 0.3 mV) and the transient's own charge steps can tip the decision either way. Such a die lands one step (about 2.8 mV) from where the DC search puts it, still within the rows.
+
