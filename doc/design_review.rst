@@ -139,7 +139,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - Accuracy over mismatch: 2.92 mV sigma after calibration on 60 samples, about 2.6 mV of it in errors that the swap does not flip; the model's calibration record drew only the op-amp offset and the comparator.
      - The share record covers level too; fixes at the source; the model's record draws the non-flipping spread; the datasheet states the split.
      - mismatch bench and its 200-sample record; the level share record; the model's calibration record against the transistor record.
-     - Made. The share record gives a level sigma after calibration of 2.16 mV: A against B 1.45 mV, OUT 0.90 mV, comparator 0.84 mV (from 1.78 with the larger input pair), trim step 0.80 mV. CI's 30 samples give 2.08 mV after calibration and 6.65 mV before. MISMATCH_LONG_ROW
+     - Made. The share record gives a level sigma after calibration of 2.16 mV: A against B 1.45 mV, OUT 0.90 mV, comparator 0.84 mV (from 1.78 with the larger input pair), trim step 0.80 mV. CI's 30 samples give 2.08 mV after calibration and 6.65 mV before. ``make mismatch-long`` (200 samples): 2.00 mV after calibration (from 2.89 mV), 6.90 mV before, 591.62 to 602.88 mV, code sigma 2.46 steps, the comparator's threshold 1.09 mV. ``make model-calibration`` now draws a level that does not flip (1.80 mV sigma, from the share record) beside the op-amp offset and the threshold, and gives 2.14 mV after calibration over 1,000 runs, 0.14 mV from the transistor record (1.01 mV without that level). The datasheet gives the split.
    * - DR22
      - serious (measured)
      - Supply rejection falls to 2.45 dB near 252 kHz at ss_cold, and the output noise is 344 uV rms from 10 Hz to 1 MHz, which the specification's points do not see.
@@ -175,7 +175,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The curvature plot opened R4 without rebalancing the core, so it showed an unbalanced core at 205 ppm/C.
      - Compare with the core rebalanced to its best first-order TC without R4.
      - the curvature record.
-     - CURVATURE_ROW
+     - Made with ``bash records/run_curvature.sh`` on the extracted core (doc/tempco_curvature.png). With R4 the box TC is 10.20, 9.27 and 11.80 ppm/C at tt, ss_cold and ff_hot. R4 opened alone gives 216 to 220 ppm/C. With R4 opened and R1 scaled by 0.872 to 0.874 until the end-to-end tilt is under 0.2 ppm/C, the code searched again at each step, the core's best first-order TC is 18.19 to 18.55 ppm/C, so the curvature branch takes the TC from about 18.4 to about 10.4 ppm/C.
    * - DR28
      - serious (simulated)
      - A 20 pF filter MIM on VREF with the bypass closed makes the 10 us ramp's start-up 40.5 us at ss_cold.

@@ -51,7 +51,7 @@ VREF has not fully stopped moving when the hold switches open: over the 0.5 us b
 
 ![Power-up at tt](calibrate_tt.png)
 
-The trim range is 15.5 steps either side of the middle, 0.2245 mV a step at the op-amp input and 2.77 mV at VREF at tt (2.60 to 2.94 mV over the corners, tempco). The op-amp's offset has a sigma of 0.51 mV (2.3 steps, offset-share record on the schematics), and the codes that calibration keeps over the 200-sample mismatch record spread by CODE_SIGMA steps, so the range covers about 7 sigma.
+The trim range is 15.5 steps either side of the middle, 0.2245 mV a step at the op-amp input and 2.77 mV at VREF at tt (2.60 to 2.94 mV over the corners, tempco). The op-amp's offset has a sigma of 0.51 mV (2.3 steps, offset-share record on the schematics), and the codes that calibration keeps over the 200-sample mismatch record spread by 2.46 steps, so the range covers about 7 sigma.
 
 ## Characteristics
 
@@ -71,7 +71,7 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | Temperature coefficient over mismatch (`make drift-record`) | tt, 30 samples | at most 35 ppm/C, sigma at most 5 | 7.0 to 21.4 ppm/C, mean 13.0, sigma 3.55 | sample 15 | extracted |
 | VREF sigma after calibration | tt, 30 samples | at most 4 mV | 2.08 mV | tt | extracted |
 | VREF sigma before calibration | tt, 30 samples | printed | 6.65 mV | tt | extracted |
-| VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | MISMATCH_LONG_CELL | tt | extracted |
+| VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | 2.00 and 6.90 mV, 591.62 to 602.88 mV | tt | extracted |
 | PSRR | 10 kHz | at least 45 dB | 51.9 to 80.8 dB | ss_cold | extracted |
 | Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 2.35 to 2.71 mV | ff_hot | extracted |
 | Shift of VREF's mean under that square | against a copy without it at the same mean supply | at most 0.5 mV (design target) | 1.65 to 2.45 mV, unmet | ss_cold | extracted |
@@ -113,7 +113,7 @@ Accuracy: calibration removes what the swap flips, the op-amp's offset, and leav
 | op-amp, after calibration | 0.08 mV |
 | all, RSS | 2.16 mV |
 
-Sampled, the 30 samples of CI give 2.08 mV after calibration and MISMATCH_LONG_SHORT. The errors that do not flip are the largest part: a smaller comparator threshold or a finer step would take the spread down to about 1.8 mV at most.
+Sampled, the 30 samples of CI give 2.08 mV after calibration and the 200 samples of `make mismatch-long` 2.00 mV. The errors that do not flip are the largest part: a smaller comparator threshold or a finer step would take the spread down to about 1.8 mV at most.
 
 ## Curves
 
@@ -121,7 +121,7 @@ Each curve is written by a committed script from a recorded run (`make plots`, w
 
 ![VREF against temperature](tempco_curvature.png)
 
-VREF against temperature at the three corners, with the code that calibration finds at 27 C held over the sweep, on the extracted core (records/run_curvature.sh). The upper panel is the design. The lower panel has R4A and R4B opened in a copy of the same decks and the code searched again. Without the curvature branch the core loses its balance as well as its bow, and the TC rises to about 200 ppm/C, so R1 and R4 are set together.
+VREF against temperature at the three corners, with the code that calibration finds at 27 C held over the sweep, on the extracted core (records/run_curvature.sh). The upper panel is the design, 9.3 to 11.8 ppm/C. The lower panel has R4A and R4B opened in a copy of the same decks and R1 scaled until the end-to-end tilt is gone (R1 x 0.872 to 0.874, the code searched again at each step), the core's best first-order TC without the curvature branch: 18.2 to 18.5 ppm/C, with VREF's bow about twice that of the design. R4 opened alone, with R1 as drawn, unbalances the core to 216 to 220 ppm/C, so R1 and R4 are set together.
 
 ![PSRR against frequency](psrr.png)
 
@@ -133,7 +133,7 @@ Output noise density on VREF (noise bench, `make plots`, at tt and ff_hot, 27 an
 
 ![Mismatch histogram](mismatch.png)
 
-VREF before and after calibration over the 200-sample mismatch record at tt (`make mismatch-long`) on the extracted core. Calibration narrows the sigma from 7.08 to 2.89 mV, and every sample stays within 0.588 to 0.612 V. What remains is mostly the comparator's threshold on the two hold capacitors (3.29 mV sigma), of which about half reaches VREF.
+VREF before and after calibration over the 200-sample mismatch record at tt (`make mismatch-long`) on the extracted core. Calibration narrows the sigma from 6.90 to 2.00 mV, and every sample stays within 0.588 to 0.612 V (591.62 to 602.88 mV). What remains is mostly what the swap does not flip, the A against B and OUT mirrors first, with the comparator's threshold on the two hold capacitors (1.09 mV sigma) and the trim step after it (see Drift and accuracy over mismatch).
 
 ## Model
 
@@ -163,7 +163,7 @@ The model bench (benches/model.py, run by signoff at tt) fits the parameters fro
 
 The tt column is from `signoff run`, the other two from `signoff sim signoff/spancal_ref.toml model --corner CORNER`. The crossings sf_lowvdd_cold and fs_lowvdd_hot gave a worst error of 0.86 and 0.76 mV on the design before the core was resized (`signoff sim records/crossings.toml model --corner CORNER`), and were not run again.
 
-`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws, from a fixed seed, an op-amp offset (0.51 mV sigma, from the offset-share record), a comparator threshold at VREF (1.15 mV sigma, from the 30 samples of the mismatch bench in CI) and a level that the swap does not flip (1.80 mV sigma at VREF, the share record's level shares of every group but the comparator and the hold pair). The level moves VREF in both states alike, so it leaves the decisions alone and adds to VREF after calibration. All 1,000 runs ended with done, 70.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10111 with a sigma of 2.29 steps. VREF after calibration has a sigma of 2.14 mV around 596.96 mV, from 590.73 to 603.22 mV, against MODEL_AGREE; without the level that does not flip it would be 1.01 mV, which is what the swap, the comparator and the trim step leave (6.22 mV without calibration). Every run stays inside 0.588 to 0.612 V. Each spread has its own seeded stream, so the first N runs are the same whatever the number of runs asked for.
+`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws, from a fixed seed, an op-amp offset (0.51 mV sigma, from the offset-share record), a comparator threshold at VREF (1.15 mV sigma, from the 30 samples of the mismatch bench in CI) and a level that the swap does not flip (1.80 mV sigma at VREF, the share record's level shares of every group but the comparator and the hold pair). The level moves VREF in both states alike, so it leaves the decisions alone and adds to VREF after calibration. All 1,000 runs ended with done, 70.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10111 with a sigma of 2.29 steps. VREF after calibration has a sigma of 2.14 mV around 596.96 mV, from 590.73 to 603.22 mV, against 2.00 mV over the 200 transistor samples of `make mismatch-long` and 2.08 mV over CI's 30; without the level that does not flip it would be 1.01 mV, which is what the swap, the comparator and the trim step leave (6.22 mV without calibration). Every run stays inside 0.588 to 0.612 V. Each spread has its own seeded stream, so the first N runs are the same whatever the number of runs asked for.
 
 ## Layout
 

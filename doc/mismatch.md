@@ -1,13 +1,33 @@
 # Mismatch record
 
-The mismatch bench was run on 200 samples at tt, outside CI, with `make mismatch-long` on the drawn core extracted (the other leaves as schematics), which runs
+The mismatch bench was run on 200 samples at tt, outside CI, with `make mismatch-long JOBS=4` on the drawn core extracted (the other leaves as schematics), which runs
 
 ```
-signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples 200 -j 3 --out build/mismatch_long
+signoff sim signoff/spancal_ref.toml mismatch --corner tt --samples 200 -j 4 --out build/mismatch_long
 python3 tools/mismatch_summary.py build/mismatch_long/spec/mismatch --samples 200
 ```
 
-and took about 2.5 hours with JOBS=2. Each sample draws the PDK's device mismatch, solves both swap states at every code, measures the comparator's threshold on the two hold capacitors near balance, and applies the SAR search to the DC solutions. Sample N uses seed N, so the first 30 samples are the ones that CI runs, and they give the same figures as CI.
+and took about 80 minutes with four jobs beside other runs. Each sample draws the PDK's device mismatch, searches the code at 27 C on operating points in both swap states as calibration does, measures the comparator's threshold on the two hold capacitors near balance, and searches again with that threshold. Sample N uses seed N, so the first 30 samples are the ones that CI runs, and they give the same figures as CI.
+
+| Figure | 200 samples | First 30 samples | Limit |
+|---|---|---|---|
+| calibrated VREF, sigma | 2.00 mV | 2.08 mV | at most 4 mV |
+| calibrated VREF, mean | 597.25 mV | | |
+| uncalibrated VREF, sigma | 6.90 mV | 6.65 mV | printed |
+| calibrated VREF, range | 591.62 to 602.88 mV | | 588 to 612 mV at every corner |
+| code, mean and sigma | 15.19, 2.46 steps | | |
+| codes at a range end (00000 or 11111) | 0 | | |
+| comparator threshold on the two capacitors, sigma | 1.09 mV | 1.15 mV | |
+
+Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst sample is 91, at 591.62 mV with code 10001. The sigma after calibration went from 2.89 mV on the design before the share record (below) to 2.00 mV, with the larger comparator pair (threshold from 3.29 to 1.09 mV) and the larger mirrors; the split of what remains is in the datasheet, under Drift and accuracy over mismatch.
+
+![Mismatch histogram](mismatch.png)
+
+The histogram is written by tools/plot_mismatch.py from that record (`make plots`).
+
+## Record before the core was resized
+
+The same bench, then on the full code table, on the extracted core of the design before commit 0ec3d00:
 
 | Figure | 200 samples | First 30 samples | Limit |
 |---|---|---|---|
@@ -18,12 +38,6 @@ and took about 2.5 hours with JOBS=2. Each sample draws the PDK's device mismatc
 | code, mean and sigma | 15.21, 2.29 steps | | |
 | codes at a range end (00000 or 11111) | 0 | | |
 | comparator threshold on the two capacitors, sigma | 3.29 mV | 3.53 mV | |
-
-Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst samples are 161 at 609.67 mV (code 01111), 77 at 592.25 mV (comparator threshold +6.4 mV) and 117 at 607.10 mV (threshold -8.1 mV).
-
-![Mismatch histogram](mismatch.png)
-
-The histogram is written by tools/plot_mismatch.py from that record (`make plots`).
 
 ## Earlier record on the schematics
 
@@ -43,7 +57,7 @@ Every sample gave its figures, and no sample left 0.588 to 0.612 V. The worst sa
 
 ## Reading the records
 
-The code spread of 2.26 to 2.29 steps agrees with the offset-share record (2.16 steps at tt), so the range of 15.5 steps either side covers about 7 sigma of the op-amp's offset. The comparator's threshold is the largest term after calibration. A threshold t moves the calibrated VREF by about t/2, so its 3.1 to 3.3 mV sigma gives about 1.6 mV, against 1.0 mV in the plan's budget. The calibration record on the model (doc/datasheet.md), which draws the op-amp offset and the comparator threshold from these spreads, gives 2.12 mV after calibration over 1,000 runs.
+On the present design the code spread of 2.46 steps (0.55 mV at the op-amp input, against the offset-share record's 0.51 mV) leaves the range of 15.5 steps either side at about 6 sigma. The comparator is no longer the largest term after calibration: its 1.09 mV threshold moves VREF by about half of that, and the errors that the swap does not flip, 1.80 mV in the share record (doc/drift.md), carry most of the 2.00 mV. The calibration record on the model (doc/datasheet.md), which now draws that level beside the op-amp offset and the comparator threshold, gives 2.14 mV after calibration over 1,000 runs. On the earlier records above, the comparator's 3.1 to 3.3 mV threshold was the largest term.
 
 ## Transient calibration of mismatch samples
 
