@@ -29,7 +29,7 @@ The internal signals swap, sample, track, strobe, half, cmp and ready pass betwe
 | clk | 2 MHz, square, on the vdd rail |
 | Load on vref | 1 to 5 pF to vss, no DC load |
 
-VREF is the current of the output mirror through R3, so its source resistance at DC is R3, about 122 kOhm. A resistive load of 12 MOhm already lowers VREF by 1 %. You must buffer VREF for any load that draws current, and keep leakage paths on the vref net small.
+VREF is the current of the output mirror through R3, so its source resistance at DC is R3, 16 units of about 8.16 kOhm, about 131 kOhm. A resistive load of 13 MOhm already lowers VREF by 1 %. You must buffer VREF for any load that draws current, and keep leakage paths on the vref net small.
 
 The counts of ref_cal are set for a 2 MHz clock, so that VREF settles for five microseconds before each sample. A slower clock only lengthens the sequence. A faster clock shortens the settling and is not covered by the figures below.
 
