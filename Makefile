@@ -51,11 +51,13 @@ build/rtl/ref_cal_cosim.vvp: rtl/ref_cal.sv rtl/ref_cal_cosim.sv
 CALIBRATE_RUN := build/signoff/spancal_ref.sim.calibrate/spec/calibrate/tt
 
 # The motion rows of the calibrate bench are pending (signoff/pending), so
-# signoff sim exits non-zero on a power-up that did simulate; the job counts
-# when the run printed VREF, and the plot checks the waveforms.
+# signoff sim exits non-zero on a power-up that did simulate. A calibrate run
+# counts when its values hold VREF at tt, and the plot checks the waveforms.
+PRINTED_VREF := grep -q '^vref_typical,tt,[0-9]'
+
 sim: all build/.requirements
 	signoff sim signoff/spancal_ref.toml calibrate --corner tt || true
-	@grep -q '^vref_typical,tt,[0-9]' $(CALIBRATE_RUN)/../../values.csv || { echo "the calibrate run printed no VREF at tt"; exit 1; }
+	@$(PRINTED_VREF) $(CALIBRATE_RUN)/../../values.csv || { echo "the calibrate run printed no VREF at tt"; exit 1; }
 	$(PYTHON) tools/plot_calibrate.py $(CALIBRATE_RUN)/calibrate.txt build/calibrate_tt.png
 
 # Python packages that the measurements and plots import
@@ -146,11 +148,10 @@ plots: $(PLOTS)/calibrate_tt.png $(PLOTS)/tempco_curvature.png $(PLOTS)/psrr.png
 	$(PLOTS)/mismatch.png
 
 # recorded runs
-# The motion rows of the calibrate bench are pending, so signoff sim exits
-# non-zero on a run that did simulate; the run counts when it printed VREF.
+# a calibrate run counts as for make sim
 $(PLOT_RUNS)/calibrate/spec/values.csv: benches/calibrate.sp benches/calibrate_post.py build/rtl/ref_cal_cosim.vvp $(CORE) build/.requirements
 	$(SIGNOFF_SIM) calibrate --corner tt -j 1 --out $(PLOT_RUNS)/calibrate || true
-	@grep -q '^vref_typical,tt,[0-9]' $@ || { echo "the calibrate run printed no VREF at tt"; rm -f $@; exit 1; }
+	@$(PRINTED_VREF) $@ || { echo "the calibrate run printed no VREF at tt"; rm -f $@; exit 1; }
 
 $(PLOT_RUNS)/psrr/spec/values.csv: benches/psrr.sp $(CORE)
 	$(SIGNOFF_SIM) psrr --corner tt,ss_cold,ff_hot -j 1 --out $(PLOT_RUNS)/psrr || { rm -f $@; exit 1; }

@@ -114,13 +114,31 @@ def table_control(vdd, shift_text, tail="", temp=None):
         lines.append(f"alter vswap dc = {vdd if run == 1 else 0}")
         lines.append(f"alter vhalf dc = {vdd if run == 2 else 0}")
         for code in range(CODES):
-            lines.append(set_code(code, vdd))
-            lines.append("op")
-            lines.append("let vr = v(vref)")
-            lines.append("let diff = v(xdut.s2) - v(xdut.s1)")
-            lines.append(f'echo "point {run} {code} $&vr $&diff"')
+            lines += point_lines(run, code, vdd)
     lines += [tail, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def point_lines(run, code, vdd):
+    """Control lines that solve one code and echo it as 'point RUN CODE VREF DIFF'."""
+    return [set_code(code, vdd).rstrip("\n"), "op", "let vr = v(vref)",
+            "let diff = v(xdut.s2) - v(xdut.s1)", f'echo "point {run} {code} $&vr $&diff"']
+
+
+def read_points(log):
+    """Return {(run, code): (VREF, source difference)} of the echoed point lines."""
+    points = {}
+    for line in log.splitlines():
+        if not line.startswith("point "):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 5:
+                raise ValueError
+            points[int(float(fields[1])), int(float(fields[2]))] = (float(fields[3]), float(fields[4]))
+        except ValueError:
+            raise SystemExit(f"dcsearch: garbled line '{line}'") from None
+    return points
 
 
 # The search decides each bit inside ngspice, so that a die costs ten
@@ -167,10 +185,14 @@ def parse_trials(log):
     return trials
 
 
+def replay(trials, threshold=0.0):
+    """The code that the trials keep: each bit where state 1 minus state 0 passes threshold."""
+    return sum(1 << bit for bit, state0, state1 in trials if state1 - state0 > threshold)
+
+
 def parse_sar(log, vdd, threshold=0.0):
     """Replay the echoed trials and return the code and VREF at it with the half cell on."""
-    trials = parse_trials(log)
-    code = 0
+    code = replay(parse_trials(log), threshold)
     held = bits = None
     for line in log.splitlines():
         fields = line.split()
@@ -185,9 +207,6 @@ def parse_sar(log, vdd, threshold=0.0):
             raise SystemExit(f"dcsearch: garbled line '{line}'") from None
     if held is None or bits is None:
         raise SystemExit("dcsearch: the search left no held VREF or bit levels")
-    for bit, state0, state1 in trials:
-        if state1 - state0 > threshold:
-            code |= 1 << bit
     levels = sum(int(level > vdd / 2) << (BITS - 1 - index) for index, level in enumerate(bits))
     if levels != code:
         raise SystemExit(f"dcsearch: the bit sources hold {levels:05b}, the trials give {code:05b}")
@@ -219,15 +238,9 @@ def parse_table(log):
     """Return VREF and the source difference as [run][code] arrays."""
     vref = np.full((3, CODES), np.nan)
     diff = np.full((3, CODES), np.nan)
-    for line in log.splitlines():
-        if not line.startswith("point "):
-            continue
-        fields = line.split()
-        if len(fields) != 5:
-            raise SystemExit(f"dcsearch: garbled line '{line}'")
-        run, code = int(float(fields[1])), int(float(fields[2]))
-        vref[run, code] = float(fields[3])
-        diff[run, code] = float(fields[4])
+    for (run, code), (vr, difference) in read_points(log).items():
+        vref[run, code] = vr
+        diff[run, code] = difference
     if not np.all(np.isfinite(vref)) or not np.all(np.isfinite(diff)):
         raise SystemExit("dcsearch: the code table has missing points")
     return vref, diff
@@ -347,25 +360,16 @@ def end_point_lines(vdd):
     """Control lines that echo VREF and the source difference at END_CODES in state 0."""
     lines = ["alter vswap dc = 0", "alter vhalf dc = 0"]
     for code in END_CODES:
-        lines += [set_code(code, vdd).rstrip("\n"), "op", "let vr = v(vref)",
-                  "let diff = v(xdut.s2) - v(xdut.s1)", f'echo "point 0 {code} $&vr $&diff"']
+        lines += point_lines(0, code, vdd)
     return lines
 
 
 def parse_end_points(log):
     """Return {code: (VREF, source difference)} of the points that end_point_lines echoed."""
-    points = {}
-    for line in log.splitlines():
-        if not line.startswith("point "):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 5 or fields[1] != "0":
-                raise ValueError
-            points[int(fields[2])] = (float(fields[3]), float(fields[4]))
-        except ValueError:
-            raise SystemExit(f"dcsearch: garbled line '{line}'") from None
-    if sorted(points) != sorted(END_CODES) or not all(np.isfinite(points[code]).all() for code in points):
+    echoed = read_points(log)
+    points = {code: values for (run, code), values in echoed.items() if run == 0}
+    if len(points) != len(echoed) or sorted(points) != sorted(END_CODES) \
+            or not all(np.isfinite(points[code]).all() for code in points):
         raise SystemExit(f"dcsearch: end points at codes {sorted(points)}, not {list(END_CODES)}")
     return points
 

@@ -13,7 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import calibrate_post  # noqa: E402
 import dcsearch  # noqa: E402
-from spancal.measure import figure_line, sar_search  # noqa: E402
+from spancal.measure import figure_line  # noqa: E402
 from spancal.netlist import PFET, input_device, read_subckts  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "calibrate.sp")
@@ -151,16 +151,10 @@ def decision_margin(trials, threshold, step):
     """
     if step <= 0:
         raise ValueError("the trim step must be positive")
-    code = 0
-    margins = []
-    for bit, state0, state1 in trials:
-        difference = state1 - state0 - threshold
-        margins.append(abs(difference) / (2 * step))
-        if difference > 0:
-            code |= 1 << bit
-    if not margins:
+    if not trials:
         raise ValueError("the search has no trials")
-    return code, min(margins)
+    margins = [abs(state1 - state0 - threshold) / (2 * step) for _, state0, state1 in trials]
+    return dcsearch.replay(trials, threshold), min(margins)
 
 
 def codes_match(dc_code, tran_code, margin):

@@ -3,15 +3,10 @@
 
 module ref_cal #(
     parameter logic [4:0] RESET_CODE    = 5'b11111,
-    parameter int         WAIT_CYCLES   = 16,
-    // Clocks of tracking in state 0 and of settling in state 1, one field of
-    // five bits for each trial, MSB trial in the top field. The first track
-    // follows the step from the reset code 11111 to 10000, the largest code
-    // step of the search, so it is longer. Longer counts for the first
-    // trials were tried and cost more time than they saved motion (see
-    // doc/failures.md).
-    parameter logic [24:0] TRACK_CYCLES  = {5'd18, 5'd10, 5'd10, 5'd10, 5'd10},
-    parameter logic [24:0] SETTLE_CYCLES = {5'd10, 5'd10, 5'd10, 5'd10, 5'd10}
+    parameter int         WAIT_CYCLES        = 16,
+    parameter int         FIRST_TRACK_CYCLES = 18,
+    parameter int         TRACK_CYCLES       = 10,
+    parameter int         SETTLE_CYCLES      = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,8 +21,10 @@ module ref_cal #(
     output logic       done
 );
 
-    // a table field counts at most 31 clocks
-    localparam int LONGEST = (WAIT_CYCLES > 31) ? WAIT_CYCLES : 31;
+    localparam int LONGEST_TRACK = (FIRST_TRACK_CYCLES > TRACK_CYCLES) ? FIRST_TRACK_CYCLES : TRACK_CYCLES;
+    localparam int LONGEST = (WAIT_CYCLES > LONGEST_TRACK)
+                           ? ((WAIT_CYCLES > SETTLE_CYCLES) ? WAIT_CYCLES : SETTLE_CYCLES)
+                           : ((LONGEST_TRACK > SETTLE_CYCLES) ? LONGEST_TRACK : SETTLE_CYCLES);
     localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 
     localparam logic [2:0] WAIT    = 3'd0;
@@ -43,22 +40,6 @@ module ref_cal #(
     logic [4:0]             trial;
     logic                   ready_meta;
     logic                   ready_sync;
-
-    // the field of a table that belongs to the one-hot trial
-    function automatic logic [4:0] for_trial(input logic [24:0] counts, input logic [4:0] bit_);
-        case (bit_)
-            5'b10000: for_trial = counts[24:20];
-            5'b01000: for_trial = counts[19:15];
-            5'b00100: for_trial = counts[14:10];
-            5'b00010: for_trial = counts[9:5];
-            default:  for_trial = counts[4:0];
-        endcase
-    endfunction
-
-    logic [4:0] track_last;
-    logic [4:0] settle_last;
-    assign track_last  = for_trial(TRACK_CYCLES, trial) - 5'd1;
-    assign settle_last = for_trial(SETTLE_CYCLES, trial) - 5'd1;
 
     // synchronise ready
     always_ff @(posedge clk or negedge rst_n) begin
@@ -107,8 +88,10 @@ module ref_cal #(
                     end
                 end
 
+                // The first trial follows the step from the reset code, the
+                // largest code step of the search, so it tracks longer.
                 TRACK: begin
-                    if (count == COUNT_WIDTH'(track_last)) begin
+                    if (count == COUNT_WIDTH'((trial == 5'b10000 ? FIRST_TRACK_CYCLES : TRACK_CYCLES) - 1)) begin
                         state  <= OPEN;
                         count  <= '0;
                         sample <= 1'b0;
@@ -123,7 +106,7 @@ module ref_cal #(
                 end
 
                 SETTLE: begin
-                    if (count == COUNT_WIDTH'(settle_last)) begin
+                    if (count == COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
                         state <= ISOLATE;
                         count <= '0;
                         track <= 1'b0;

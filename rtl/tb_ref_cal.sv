@@ -5,11 +5,12 @@ module tb_ref_cal;
 
     localparam real        PERIOD        = 500.0;
     localparam logic [4:0] RESET_CODE    = 5'b11111;
-    localparam int         WAIT_CYCLES   = 16;
-    // clocks of tracking and of settling for trials 1 (MSB) to 5, and the
-    // search from the first trial to done, with one clock each of open,
-    // isolate and strobe for every trial
-    localparam int         SEARCH_CYCLES = 18 + 4 * 10 + 5 * 10 + 5 * 3;
+    localparam int         WAIT_CYCLES        = 16;
+    localparam int         FIRST_TRACK_CYCLES = 18;
+    localparam int         TRACK_CYCLES       = 10;
+    localparam int         SETTLE_CYCLES      = 10;
+    localparam int         SEARCH_CYCLES      = 5 * (TRACK_CYCLES + 1 + SETTLE_CYCLES + 1 + 1)
+                                              + FIRST_TRACK_CYCLES - TRACK_CYCLES;
     localparam int         DONE_TIMEOUT  = 4000;
     localparam int         RANDOM_CASES  = 8;
 
@@ -147,27 +148,6 @@ module tb_ref_cal;
         end
     end
 
-    function automatic int track_cycles(input int trial);
-        case (trial)
-            1: return 18;
-            default: return 10;
-        endcase
-    endfunction
-
-    function automatic int settle_cycles(input int trial);
-        case (trial)
-            default: return 10;
-        endcase
-    endfunction
-
-    // the trial of a code during the search: its lowest set bit, 1 for the MSB
-    function automatic int trial_of(input logic [4:0] value);
-        for (int k = 5; k >= 1; k--)
-            if (value[5 - k])
-                return k;
-        return 5;
-    endfunction
-
     // sequence rules, checked just after every rising edge
     logic       previous_swap;
     logic       previous_sample;
@@ -205,14 +185,14 @@ module tb_ref_cal;
                 fail("half differs from done");
             if (strobe && previous_strobe)
                 fail("strobe longer than one clock");
-            if (swap && previous_track && !track && settle_run != settle_cycles(trial_of(code)))
+            if (swap && previous_track && !track && settle_run != SETTLE_CYCLES)
                 fail($sformatf("track opened after %0d clocks in state 1", settle_run));
             if (swap && !track && !strobe && isolate_run != 0)
                 fail("track open in state 1 for more than one clock before the strobe");
             if (strobe && !previous_strobe && (previous_track || isolate_run != 1))
                 fail($sformatf("strobe rose %0d clocks after track opened", isolate_run));
             if (previous_sample && !sample && !done && !reset_seen
-                && track_run != track_cycles(trial_of(code)))
+                && track_run != (code == 5'b10000 ? FIRST_TRACK_CYCLES : TRACK_CYCLES))
                 fail($sformatf("sample opened after %0d clocks of tracking at code %b", track_run, code));
             if (previous_done && !done && !reset_seen)
                 fail("done fell without a reset");
@@ -466,7 +446,7 @@ module tb_ref_cal;
         strobes_before = strobe_count;
 
         // the synchroniser passes the drop on just as the strobe would rise
-        repeat (settle_cycles(trial_of(code)) - 2) @(posedge clk);
+        repeat (SETTLE_CYCLES - 2) @(posedge clk);
         #170 ready = 1'b0;
         repeat (2) @(posedge clk);
         #5;

@@ -99,7 +99,7 @@ To run the tests, use:
 make test
 ```
 
-It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses. On a fresh clone on a machine of 8 cores, .ci/run took 1471 s, of which the spec check of spancal_ref took 1188 s and its planted faults 219 s.
+It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses. On a fresh clone on a machine of 8 cores, .ci/run took 1471 s and 1462 s in two runs, of which the spec check of spancal_ref took 1188 and 1195 s and its planted faults 219 and 199 s.
 
 Eight records run outside CI, because they take longer than CI can afford.
 
@@ -138,7 +138,7 @@ The IP's pins are vdd, vss, vref, clk (2 MHz), rst_n (the chip's power-on reset,
 
 ## Calibration
 
-ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 16 clocks. It decides five bits, MSB first, in the steps below. The first trial follows the largest code step of the search, from 11111 to 10000, so it tracks for 18 clocks instead of 10. The counts are a parameter table of ref_cal, one field of tracking and one of settling for each trial.
+ref_cal holds the reset code 11111 with both hold switches closed until rst_n and ready are both high, and then waits 16 clocks. It decides five bits, MSB first, in the steps below. The first trial follows the largest code step of the search, from 11111 to 10000, so it tracks for 18 clocks instead of 10. The counts are parameters of ref_cal.
 
 | Step | swap | sample | track | strobe | Clocks at 2 MHz |
 |---|---|---|---|---|---|

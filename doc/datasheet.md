@@ -35,7 +35,7 @@ The counts of ref_cal are set for a 2 MHz clock, so that VREF settles for five m
 
 ## Calibration sequence
 
-After rst_n and ready (from the start-up circuit) are both high, ref_cal waits 16 clocks at the reset code 11111, which starts the core at the end of the trim range that raises its current. It then decides five bits, MSB first. For each trial bit both hold capacitors track VREF in state 0 (10 clocks, 18 for the MSB), the sample switch opens, the op-amp is swapped to state 1 and settles (10 clocks) while the track capacitor follows, the track switch opens, and the comparator is strobed. The bit is kept when VREF in state 1 is above VREF in state 0. At the end ref_cal switches on the half-weight cell, returns to state 0 with both switches open and raises done. The counts are a table in ref_cal, one field for each trial.
+After rst_n and ready (from the start-up circuit) are both high, ref_cal waits 16 clocks at the reset code 11111, which starts the core at the end of the trim range that raises its current. It then decides five bits, MSB first. For each trial bit both hold capacitors track VREF in state 0 (10 clocks, 18 for the MSB), the sample switch opens, the op-amp is swapped to state 1 and settles (10 clocks) while the track capacitor follows, the track switch opens, and the comparator is strobed. The bit is kept when VREF in state 1 is above VREF in state 0. At the end ref_cal switches on the half-weight cell, returns to state 0 with both switches open and raises done.
 
 | Phase | Clocks | Time at 2 MHz |
 |---|---|---|
