@@ -72,12 +72,17 @@ test: all unit signoff
 unit: build/.requirements
 	$(PYTHON) -m unittest discover -s tests -v
 
-# Each configuration is run whole, after the pending list, so that the verdict
-# is the last line. SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not.
+# Each configuration is run whole, after the pending list, with the main one
+# last, so that its verdict is the last line. Files that others include
+# (*.limits.toml, *.views.toml) are not configurations of their own.
+# SIGNOFF OPEN and PASS exit 0, FAIL and ERROR do not.
+MAIN_CONFIG := signoff/spancal_ref.toml
+CONFIGS := $(filter-out %.limits.toml %.views.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml)) $(MAIN_CONFIG)
+
 signoff: all build/.requirements
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
