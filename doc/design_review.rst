@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the circuit was drawn up, by reading and hand calculation. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. The last column says whether that run has been made on the present schematics, and what it gave. A run named "signoff sim" was made with ``signoff sim signoff/spancal_ref.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot, and the crossings are those of doc/crossings.md. DR12 and DR13 come from a second reading of the plan. DR14 comes from re-running the first circuit with cases that its benches did not hold, and DR15 to DR19 from a review of the changed plan. DR20 to DR27 come from re-running the signed-off circuit over mismatch and with other loads, supplies and timing, and DR28 to DR32 from a review of the plan's modes, output filter and TC trim. A run named "CI" is ``signoff run signoff/spancal_ref.toml``, on ref_core drawn and extracted with the other leaves as schematics.
+The plan was reviewed against the specification before the circuit was drawn up, by reading and hand calculation. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. The last column says whether that run has been made on the present schematics, and what it gave. A run named "signoff sim" was made with ``signoff sim signoff/spancal_ref.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot, and the crossings are those of doc/crossings.md. DR12 and DR13 come from a second reading of the plan. DR14 comes from re-running the first circuit with cases that its benches did not hold, and DR15 to DR19 from a review of the changed plan. DR20 to DR27 come from re-running the signed-off circuit over mismatch and with other loads, supplies and timing, DR28 to DR32 from a review of the plan's modes, output filter and TC trim, and DR33 from the crossings run again on the resized core. A run named "CI" is ``signoff run signoff/spancal_ref.toml``, on ref_core drawn and extracted with the other leaves as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +60,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - pfet_01v8_lvt in the pair has a larger threshold spread and mismatch.
      - The plan's pfet_01v8 pair cannot bias at 1.62 V in this PDK (doc/failures.md), so the pair is pfet_01v8_lvt with its mismatch counted.
      - stability bench at ss_cold, codes 0 and 31, both states.
-     - Made with signoff sim. Phase margin 53.0 degrees at ss_cold in both states.
+     - Made in CI. Phase margin 56.1 degrees at ss_cold in both states.
    * - DR9
      - moderate
      - Mirrors sized for matching load the gate line, and the second pole lands near a 1 MHz unity gain.
      - Unity gain kept at 120 to 175 kHz, below the gate line's pole. The master and Q3's mirror are small, because VREF hardly depends on their matching, which keeps that pole high. The settle counts stay at 10 clocks.
      - stability bench at every corner, codes 0 and 31, both states.
-     - Made with signoff sim. Worst phase margin 53.0 degrees (ss_cold) and 49.8 degrees at the crossings (ss, 1.62 V, -40 C with low passives), unity gain 106 to 182 kHz at the three corners.
+     - Made in CI. Worst phase margin 56.1 degrees (ss_cold), 49.6 degrees at the crossings (ss, 1.62 V, -40 C with low passives, a CI row since DR33), unity gain 95 to 162 kHz at the three corners.
    * - DR10
      - moderate
      - A plain SAR leaves VREF half a step low on average.
@@ -84,7 +84,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The Miller capacitor couples supply ripple from the gate line into the second stage's input, and the first stage can absorb that current only through an input error. PSRR at 10 kHz would then be near 20 dB.
      - A MIM capacitor CX of the same size as CC from vdd to the load mirror's common gate, so the mirror returns the same current.
      - psrr bench at every corner.
-     - Made with signoff sim. With CX 6 % larger than CC, PSRR at 10 kHz was 51.5 to 54.6 dB at the three corners and at least 47.3 dB at the crossings on the schematics. In trial runs at ten corners, CX of 1.025 and 1.075 times CC gave worst cases of 43.7 and 47.2 dB (doc/failures.md). On the extracted core, signoff run gives 50.1 to 56.3 dB at the three corners and the crossings at least 45.9 dB (fs, 1.62 V, 100 C). A sweep of the CX unit on the extracted core kept 23.7 um (doc/crossings.md).
+     - Made with signoff sim. With CX 6 % larger than CC, PSRR at 10 kHz was 51.5 to 54.6 dB at the three corners and at least 47.3 dB at the crossings on the schematics. In trial runs at ten corners, CX of 1.025 and 1.075 times CC gave worst cases of 43.7 and 47.2 dB (doc/failures.md). On the extracted core, CI gives 52.8 to 55.3 dB at the three corners, and the crossings at least 46.7 dB (sf, 1.62 V, -40 C), with CX 7.5 % over CC since DR33 (doc/failures.md).
    * - DR13
      - moderate
      - With matched devices the tempco search ends near code 16, where a drift of the trim current cancels. A three-sigma op-amp offset (2.2 mV at the input) needs about 20 net units, and the DAC cells have little headroom at ss_cold.
@@ -206,3 +206,9 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - tc[4:0] centred on today's R4, LSB 0.8 % of its conductance, switches sized at ss, 1.62 V, -40 C.
      - TC trim step table at every corner and at res high and low; drift record after the trim.
      - Not built yet. The TC trim comes with the modes.
+   * - DR33
+     - moderate (simulated)
+     - Phase margin 44.1 degrees at ss, 1.62 V, -40 C with low passives.
+     - RZ and CC larger, RX larger, CX retuned.
+     - loop_pm_lowpass rows (spancal_ref_crossings).
+     - Made in CI: 49.6 degrees.

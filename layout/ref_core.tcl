@@ -948,16 +948,20 @@ proc draw_opamp {} {
 
     # place CX and CC side by side, same orientation, top plates joined on metal4
     # The generator puts the bottom-plate contact on the right, so each plate sits 0.73 um off its top plate.
+    set wcx 24.88
+    set wcc 24.0
     set x0 3.3
     set caps {}
-    foreach name {cx cc} w {23.7 23} {
+    # the metal4 bars run 1.35 um above the larger plate, clear of the MIM for the via3
+    set ybar [expr {$ycap + max($wcx, $wcc) / 2.0 + 1.35}]
+    foreach name {cx cc} w [list $wcx $wcc] {
         set hx [expr {$w / 2.0 + 0.93}]
         set x [expr {$x0 + $hx}]
         set tops {}
         for {set k 1} {$k <= 4} {incr k} {
             opamp_cap ${name}_$k $x $ycap $w
             set xt [expr {$x - 0.73}]
-            rect metal4 [expr {$xt - 2.0}] [expr {$ycap + $w / 2.0 - 0.6}] [expr {$xt + 2.0}] [expr {$ycap + 13.6}]
+            rect metal4 [expr {$xt - 2.0}] [expr {$ycap + $w / 2.0 - 0.6}] [expr {$xt + 2.0}] [expr {$ybar + 0.4}]
             if {$k < 4} {
                 rect metal3 [expr {$x + $hx - 0.1}] [expr {$ycap - 5.0}] [expr {$x + $hx + 1.3}] [expr {$ycap + 5.0}]
             }
@@ -969,7 +973,6 @@ proc draw_opamp {} {
     }
     set cx [dict get $caps cx]
     set cc [dict get $caps cc]
-    set ybar [expr {$ycap + 13.2}]
     rect metal4 1.1 [expr {$ybar - 0.4}] [expr {[lindex $cx 3] + 2.0}] [expr {$ybar + 0.4}]
     rect metal4 [expr {[lindex $cc 0] - 2.0}] [expr {$ybar - 0.4}] [expr {[lindex $cc 3] + 2.0}] [expr {$ybar + 0.4}]
 
@@ -983,20 +986,22 @@ proc draw_opamp {} {
     opamp_v2 100.0 [expr {$yL - 2.0}]
     rect metal3 99.75 [expr {$ycap + 11.9}] 100.25 [expr {$yL - 2.0}]
 
-    # run cz from the last CC plate to the zero resistor
-    rect metal3 [expr {[lindex $cc 3] + 5.0}] 2.8 [opamp_rbar $xrz 0.69 8 0] 3.4
-
-    # place the zero resistor, 8 bars in series from cz to x, both ends low
+    # place the zero resistor, 10 bars in series from cz to x, both ends low
+    set nrz 10
+    set lrz 48
     set yrz 29.1
-    opamp_res rz 0p69 $xrz $yrz 50 8
-    set top [opamp_rhead $yrz 50 1]
-    set bot [opamp_rhead $yrz 50 -1]
-    for {set k 0} {$k < 7} {incr k} {
+    opamp_res rz 0p69 $xrz $yrz $lrz $nrz
+    set top [opamp_rhead $yrz $lrz 1]
+    set bot [opamp_rhead $yrz $lrz -1]
+
+    # run cz from the last CC plate to the zero resistor's lower head
+    rect metal3 [expr {[lindex $cc 3] + 5.0}] [expr {$bot - 0.3}] [opamp_rbar $xrz 0.69 $nrz 0] [expr {$bot + 0.3}]
+    for {set k 0} {$k < $nrz - 1} {incr k} {
         set yh [expr {$k % 2 ? $bot : $top}]
-        rect metal1 [opamp_rbar $xrz 0.69 8 $k] [expr {$yh - 0.5}] [opamp_rbar $xrz 0.69 8 [expr {$k + 1}]] [expr {$yh + 0.5}]
+        rect metal1 [opamp_rbar $xrz 0.69 $nrz $k] [expr {$yh - 0.5}] [opamp_rbar $xrz 0.69 $nrz [expr {$k + 1}]] [expr {$yh + 0.5}]
     }
-    opamp_v12 [opamp_rbar $xrz 0.69 8 0] $bot
-    set xz [opamp_rbar $xrz 0.69 8 7]
+    opamp_v12 [opamp_rbar $xrz 0.69 $nrz 0] $bot
+    set xz [opamp_rbar $xrz 0.69 $nrz [expr {$nrz - 1}]]
     opamp_v1 $xz $bot
     opamp_riser $xz [list $bot $yx]
     opamp_h metal2 $yx [expr {$x2 - 0.5}] $xz 0.4
@@ -1098,12 +1103,13 @@ proc draw_opamp {} {
     opamp_riser 151.25 [list $ytop $ypad]
     opamp_pad vdd 151.25 $ypad
 
-    # place RX, 5 bars of 20 um in series from vdd above to cxt below
+    # place RX, 5 bars of 30 um in series from vdd above to cxt below
     set xrx 45.0
     set yrx 93.0
-    opamp_res rx 0p69 $xrx $yrx 20 5
-    set top [opamp_rhead $yrx 20 1]
-    set bot [opamp_rhead $yrx 20 -1]
+    set lrx 30
+    opamp_res rx 0p69 $xrx $yrx $lrx 5
+    set top [opamp_rhead $yrx $lrx 1]
+    set bot [opamp_rhead $yrx $lrx -1]
     for {set k 0} {$k < 4} {incr k} {
         set yh [expr {$k % 2 ? $top : $bot}]
         rect metal1 [opamp_rbar $xrx 0.69 5 $k] [expr {$yh - 0.5}] [opamp_rbar $xrx 0.69 5 [expr {$k + 1}]] [expr {$yh + 0.5}]

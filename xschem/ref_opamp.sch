@@ -141,23 +141,7 @@ N 2740 320 2740 380 {lab=vss}
 N 2720 290 2720 380 {lab=vss}
 N 2740 200 2770 200 {lab=vss}
 N 1750 200 2700 200 {lab=x}
-N 1840 -40 1860 -40 {lab=rz_7}
-N 1920 -40 1940 -40 {lab=rz_6}
-N 2000 -40 2020 -40 {lab=rz_5}
-N 2080 -40 2100 -40 {lab=rz_4}
-N 2160 -40 2180 -40 {lab=rz_3}
-N 2240 -40 2260 -40 {lab=rz_2}
-N 2320 -40 2340 -40 {lab=rz_1}
-N 1770 -20 1810 -20 {lab=vss}
-N 1810 -20 1890 -20 {lab=vss}
-N 1890 -20 1970 -20 {lab=vss}
-N 1970 -20 2050 -20 {lab=vss}
-N 2050 -20 2130 -20 {lab=vss}
-N 2130 -20 2210 -20 {lab=vss}
-N 2210 -20 2290 -20 {lab=vss}
-N 2290 -20 2370 -20 {lab=vss}
 N 1770 -20 1770 0 {lab=vss}
-N 1750 -40 1780 -40 {lab=x}
 N 2460 -70 2460 -40 {lab=cz}
 N 2460 -130 2460 -160 {lab=out}
 N 2520 -70 2520 -40 {lab=cz}
@@ -166,7 +150,6 @@ N 2580 -70 2580 -40 {lab=cz}
 N 2580 -130 2580 -160 {lab=out}
 N 2640 -70 2640 -40 {lab=cz}
 N 2640 -130 2640 -160 {lab=out}
-N 2400 -40 2460 -40 {lab=cz}
 N 2460 -40 2520 -40 {lab=cz}
 N 2520 -40 2580 -40 {lab=cz}
 N 2580 -40 2640 -40 {lab=cz}
@@ -272,15 +255,15 @@ C {lab_pin.sym} 1060 0 1 0 {name=l22 sig_type=std_logic lab=swapb}
 C {lab_pin.sym} 1060 80 3 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 0 1 0 {name=l24 sig_type=std_logic lab=swap}
 C {lab_pin.sym} 1500 80 3 0 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1190 120 0 0 {name=CX_1 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 120 0 0 {name=CX_2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 120 0 0 {name=CX_3 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1370 120 0 0 {name=CX_4 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23.7 L=23.7}
-C {sky130_fd_pr/res_high_po.sym} 1250 -100 3 0 {name=RX_1 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
-C {sky130_fd_pr/res_high_po.sym} 1310 -100 3 0 {name=RX_2 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
-C {sky130_fd_pr/res_high_po.sym} 1370 -100 3 0 {name=RX_3 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
-C {sky130_fd_pr/res_high_po.sym} 1430 -100 3 0 {name=RX_4 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
-C {sky130_fd_pr/res_high_po.sym} 1490 -100 3 0 {name=RX_5 model=res_high_po spiceprefix=X mult=1 W=0.69 L=20}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1190 120 0 0 {name=CX_1 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24.88 L=24.88}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 120 0 0 {name=CX_2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24.88 L=24.88}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1310 120 0 0 {name=CX_3 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24.88 L=24.88}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1370 120 0 0 {name=CX_4 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24.88 L=24.88}
+C {sky130_fd_pr/res_high_po.sym} 1250 -100 3 0 {name=RX_1 model=res_high_po spiceprefix=X mult=1 W=0.69 L=30}
+C {sky130_fd_pr/res_high_po.sym} 1310 -100 3 0 {name=RX_2 model=res_high_po spiceprefix=X mult=1 W=0.69 L=30}
+C {sky130_fd_pr/res_high_po.sym} 1370 -100 3 0 {name=RX_3 model=res_high_po spiceprefix=X mult=1 W=0.69 L=30}
+C {sky130_fd_pr/res_high_po.sym} 1430 -100 3 0 {name=RX_4 model=res_high_po spiceprefix=X mult=1 W=0.69 L=30}
+C {sky130_fd_pr/res_high_po.sym} 1490 -100 3 0 {name=RX_5 model=res_high_po spiceprefix=X mult=1 W=0.69 L=30}
 C {lab_pin.sym} 1520 -100 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1490 -60 3 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1250 -40 0 0 {name=w22 sig_type=std_logic lab=cxt}
@@ -288,10 +271,11 @@ C {lab_wire.sym} 1280 -100 0 0 {name=w23 sig_type=std_logic lab=rx_1}
 C {lab_wire.sym} 1340 -100 0 0 {name=w24 sig_type=std_logic lab=rx_2}
 C {lab_wire.sym} 1400 -100 0 0 {name=w25 sig_type=std_logic lab=rx_3}
 C {lab_wire.sym} 1460 -100 0 0 {name=w26 sig_type=std_logic lab=rx_4}
-T {RX: 5 units of 20 um, about 48 kOhm.
+T {RX: 5 units of 30 um, about 71 kOhm.
 It keeps supply edges off ng, where the
-load mirror rectified them, and lags CX
-as RZ lags CC at 10 kHz.} 1300 -45 0 0 0.2 0.2 {}
+load mirror rectified them, and keeps CX
+from loading ng near the crossover, which
+lifts the mirror pole.} 1300 -45 0 0 0.2 0.2 {}
 T {MN1, MN2: 2.1 uA. Long for a small offset share.
 Wide lvt and light degeneration keep
 the pair out of triode at 100 C.} 670 420 0 0 0.2 0.2 {}
@@ -299,7 +283,8 @@ T {RN1, RN2: 16 kOhm, 35 mV} 1610 300 0 0 0.2 0.2 {}
 T {state 0: MSL1 makes side 1 the diode} 1020 -40 0 0 0.2 0.2 {}
 T {CX: 4 units beside CC. They cancel the
 Miller cap supply current through the mirror,
-6 % over CC for the pair output conductance.} 1190 420 0 0 0.2 0.2 {}
+7.5 % over CC for the pair output conductance
+and RX's lag, balanced at 10 kHz over the crossings.} 1190 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -60 1 0 {name=MSO1 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.15}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 120 1 0 {name=MSO2 model=nfet_01v8 spiceprefix=X mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 W=1 L=0.15}
 C {lab_pin.sym} 1660 140 0 0 {name=l27 sig_type=std_logic lab=d1}
@@ -317,32 +302,18 @@ at 3.6 uA against 2.1 uA,
 so no systematic offset} 2390 230 0 0 0.2 0.2 {}
 T {R2D: 9.4 kOhm,
 RN scaled by the current} 2780 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1810 -40 3 0 {name=RZ_8 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {sky130_fd_pr/res_high_po.sym} 1890 -40 3 0 {name=RZ_7 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 1850 -40 0 0 {name=w1 sig_type=std_logic lab=rz_7}
-C {sky130_fd_pr/res_high_po.sym} 1970 -40 3 0 {name=RZ_6 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 1930 -40 0 0 {name=w2 sig_type=std_logic lab=rz_6}
-C {sky130_fd_pr/res_high_po.sym} 2050 -40 3 0 {name=RZ_5 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 2010 -40 0 0 {name=w3 sig_type=std_logic lab=rz_5}
-C {sky130_fd_pr/res_high_po.sym} 2130 -40 3 0 {name=RZ_4 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 2090 -40 0 0 {name=w4 sig_type=std_logic lab=rz_4}
-C {sky130_fd_pr/res_high_po.sym} 2210 -40 3 0 {name=RZ_3 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 2170 -40 0 0 {name=w5 sig_type=std_logic lab=rz_3}
-C {sky130_fd_pr/res_high_po.sym} 2290 -40 3 0 {name=RZ_2 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 2250 -40 0 0 {name=w6 sig_type=std_logic lab=rz_2}
-C {sky130_fd_pr/res_high_po.sym} 2370 -40 3 0 {name=RZ_1 model=res_high_po spiceprefix=X mult=1 W=0.69 L=50}
-C {lab_wire.sym} 2330 -40 0 0 {name=w7 sig_type=std_logic lab=rz_1}
 C {lab_pin.sym} 1770 0 3 0 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -100 0 0 {name=CC_1 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23 L=23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -100 0 0 {name=CC_2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23 L=23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -100 0 0 {name=CC_3 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23 L=23}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 -100 0 0 {name=CC_4 model=cap_mim_m3_1 spiceprefix=X MF=1 W=23 L=23}
-T {RZ: 8 units of 50 um, about 190 kOhm.
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -100 0 0 {name=CC_1 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24 L=24}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -100 0 0 {name=CC_2 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24 L=24}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 -100 0 0 {name=CC_3 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24 L=24}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 -100 0 0 {name=CC_4 model=cap_mim_m3_1 spiceprefix=X MF=1 W=24 L=24}
+T {RZ: 10 units of 48 um, about 230 kOhm.
 Its zero sits below the mirror pole
-of the long load.} 1910 20 0 0 0.2 0.2 {}
-T {CC: Miller cap, 4 units of 23 um
-(the kit cell stops at 30 um),
-unity gain 110 to 250 kHz over the corners} 2420 -300 0 0 0.2 0.2 {}
+of the long load and damps the loop
+for the steps of calibration.} 1910 20 0 0 0.2 0.2 {}
+T {CC: Miller cap, 4 units of 24 um
+(the kit cell stops at 30 um), unity gain
+71 to 205 kHz over corners and crossings} 2420 -300 0 0 0.2 0.2 {}
 C {lab_wire.sym} 260 -330 0 0 {name=w8 sig_type=std_logic lab=nbias}
 C {lab_wire.sym} 540 -200 0 0 {name=w9 sig_type=std_logic lab=tbias}
 C {lab_wire.sym} 260 250 0 0 {name=w10 sig_type=std_logic lab=nbs}
@@ -356,4 +327,44 @@ C {lab_wire.sym} 1750 60 0 0 {name=w17 sig_type=std_logic lab=x}
 C {lab_wire.sym} 1000 250 0 0 {name=w18 sig_type=std_logic lab=n1}
 C {lab_wire.sym} 1560 250 0 0 {name=w19 sig_type=std_logic lab=n2}
 C {lab_wire.sym} 2740 250 0 0 {name=w20 sig_type=std_logic lab=n3}
-C {lab_wire.sym} 2430 -40 0 0 {name=w21 sig_type=std_logic lab=cz}
+N 1750 -40 1760 -40 {lab=x}
+N 2450 -40 2460 -40 {lab=cz}
+N 1770 -20 1790 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1790 -40 3 0 {name=RZ_10 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 1820 -40 1830 -40 {lab=rz_9}
+C {lab_wire.sym} 1825 -40 0 0 {name=w30 sig_type=std_logic lab=rz_9}
+N 1790 -20 1860 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1860 -40 3 0 {name=RZ_9 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 1890 -40 1900 -40 {lab=rz_8}
+C {lab_wire.sym} 1895 -40 0 0 {name=w31 sig_type=std_logic lab=rz_8}
+N 1860 -20 1930 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1930 -40 3 0 {name=RZ_8 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 1960 -40 1970 -40 {lab=rz_7}
+C {lab_wire.sym} 1965 -40 0 0 {name=w32 sig_type=std_logic lab=rz_7}
+N 1930 -20 2000 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 -40 3 0 {name=RZ_7 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 2030 -40 2040 -40 {lab=rz_6}
+C {lab_wire.sym} 2035 -40 0 0 {name=w33 sig_type=std_logic lab=rz_6}
+N 2000 -20 2070 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2070 -40 3 0 {name=RZ_6 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 2100 -40 2110 -40 {lab=rz_5}
+C {lab_wire.sym} 2105 -40 0 0 {name=w34 sig_type=std_logic lab=rz_5}
+N 2070 -20 2140 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2140 -40 3 0 {name=RZ_5 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 2170 -40 2180 -40 {lab=rz_4}
+C {lab_wire.sym} 2175 -40 0 0 {name=w35 sig_type=std_logic lab=rz_4}
+N 2140 -20 2210 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2210 -40 3 0 {name=RZ_4 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 2240 -40 2250 -40 {lab=rz_3}
+C {lab_wire.sym} 2245 -40 0 0 {name=w36 sig_type=std_logic lab=rz_3}
+N 2210 -20 2280 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2280 -40 3 0 {name=RZ_3 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 2310 -40 2320 -40 {lab=rz_2}
+C {lab_wire.sym} 2315 -40 0 0 {name=w37 sig_type=std_logic lab=rz_2}
+N 2280 -20 2350 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2350 -40 3 0 {name=RZ_2 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+N 2380 -40 2390 -40 {lab=rz_1}
+C {lab_wire.sym} 2385 -40 0 0 {name=w38 sig_type=std_logic lab=rz_1}
+N 2350 -20 2420 -20 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2420 -40 3 0 {name=RZ_1 model=res_high_po spiceprefix=X mult=1 W=0.69 L=48}
+C {lab_wire.sym} 2460 -55 0 0 {name=w21 sig_type=std_logic lab=cz}

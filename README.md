@@ -18,7 +18,7 @@ spancal reference is a 0.6 V curvature-compensated bandgap reference for the ref
 
 ![Power-up at tt](doc/calibrate_tt.png)
 
-The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the first trial starts at about 36 us, and done rises at 97.25 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
+The plot shows one power-up at tt from the calibrate testbench: VREF rises at the reset code, the first trial starts at about 36 us, and done rises at 97.75 us with code 01111 and the half-weight cell on. It is written by `make sim` (tools/plot_calibrate.py).
 
 ## Results
 
@@ -29,21 +29,22 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 | VREF after calibration, typical | 0.594 to 0.606 V | 0.5965 V | tt | calibrate | extracted core with logic |
 | VREF after calibration, 1 pF and 5 pF on VREF | 0.594 to 0.606 V | 0.5965 V, code 01111 at both | tt | calibrate | extracted core with logic |
 | VREF after calibration, every corner | 0.588 to 0.612 V | 0.5955 to 0.5965 V | ff_hot | calibrate | extracted core with logic |
-| Calibration done and VREF within 1 % | at most 120 us | 89.3 to 104.8 us | ss_cold | calibrate | extracted core with logic |
+| Calibration done and VREF within 1 % | at most 120 us | 89.8 to 105.3 us | ss_cold | calibrate | extracted core with logic |
 | Supply current after calibration | at most 40 uA | 29.7 uA | tt | calibrate | extracted core with logic |
 | VREF change from 15-20 us to 25-30 us after done | at most 0.1 mV | under 0.0002 mV | tt | calibrate | extracted core with logic |
-| VREF's motion in the 0.5 us before a hold switch opens | at most 0.3 mV | 0.66 to 1.45 mV; 0.94 mV with 1 pF and 1.99 mV with 5 pF at tt (unmet, pending) | ff_hot | calibrate | extracted core with logic |
+| VREF's motion in the 0.5 us before a hold switch opens | at most 0.3 mV | 0.60 to 1.40 mV; 0.87 mV with 1 pF and 1.85 mV with 5 pF at tt (unmet, pending) | ff_hot | calibrate | extracted core with logic |
 | TC, box, -40 to 100 C | at most 35 ppm/C | 12.2 to 13.3 ppm/C | ss_cold | tempco | extracted core |
 | TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | extracted core |
 | TC over mismatch, samples 1 to 10, each at its own search | at most 35 ppm/C | 8.3 to 18.6 ppm/C, sigma 3.2 | sample 1 | drift | extracted core |
 | VREF sigma after calibration (30 samples) | at most 4 mV | 2.08 mV | tt | mismatch | extracted core |
 | VREF sigma before calibration (30 samples) | printed | 6.65 mV | tt | mismatch | extracted core |
-| PSRR at 10 kHz | at least 45 dB | 51.9 to 80.8 dB | ss_cold | psrr | extracted core |
-| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 2.35 to 2.71 mV | ff_hot | ripple | extracted core |
-| Shift of VREF's mean under that square | at most 0.5 mV | 1.65 to 2.45 mV (unmet, pending) | ss_cold | ripple | extracted core |
+| PSRR at 10 kHz | at least 45 dB | 52.8 to 55.3 dB | tt | psrr | extracted core |
+| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | ripple | extracted core |
+| Shift of VREF's mean under that square | at most 0.5 mV | 1.66 to 2.44 mV (unmet, pending) | ss_cold | ripple | extracted core |
 | Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.65 and 0.74 uV/rtHz | tt, 100 C | noise | extracted core |
-| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 50.2 to 52.3 deg | ss_cold | stability | extracted core |
-| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 50.2 to 52.3 deg | ss_cold | stability | extracted core |
+| Phase margin, state 0, codes 0 and 31 | at least 45 deg | 56.2 to 58.2 deg | ss_cold | stability | extracted core |
+| Phase margin, state 1, codes 0 and 31 | at least 45 deg | 56.1 to 58.2 deg | ss_cold | stability | extracted core |
+| Phase margin at ss, 1.62 V, -40 C with low passives, both states, codes 0 and 31 (`signoff run signoff/spancal_ref_crossings.toml`) | at least 45 deg | 49.6 deg | state 1 | stability | extracted core |
 | Loop gain at 10 Hz, both states | at least 10 | 61 to 95 | ff_hot | stability | extracted core |
 | Start-up from a 10 us ramp | at most 40 us | 21.1 to 32.2 us | ss_cold | startup | extracted core |
 | Start-up from a 1 ms ramp | at most 1040 us | 588 to 910 us | ss_cold | startup | extracted core |

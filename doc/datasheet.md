@@ -45,9 +45,9 @@ After rst_n and ready (from the start-up circuit) are both high, ref_cal waits 1
 | each of the other four trials | 23 | 11.5 us |
 | total from ready to done | 141 | 70.5 us |
 
-The start-up raises ready once, with the core current near its final value (one edge at every corner, with VREF at 0.98 to 1.04 of its final value at that rise). From a 10 us supply ramp, the core has started (VREF within 1 % at the reset code) 21.1 to 32.2 us after the ramp starts (startup), and calibration is done with VREF within 1 % of its final value 89.3 to 104.8 us after the ramp starts (calibrate, all corners). If ready drops before done (a supply dip), ref_cal returns to the reset code and starts again.
+The start-up raises ready once, with the core current near its final value (one edge at every corner, with VREF at 0.98 to 1.04 of its final value at that rise). From a 10 us supply ramp, the core has started (VREF within 1 % at the reset code) 21.1 to 32.2 us after the ramp starts (startup), and calibration is done with VREF within 1 % of its final value 89.8 to 105.3 us after the ramp starts (calibrate, all corners). If ready drops before done (a supply dip), ref_cal returns to the reset code and starts again.
 
-VREF has not fully stopped moving when the hold switches open: over the 0.5 us before an opening it still moves by 0.66 to 1.45 mV over the corners with 2 pF, 0.94 mV with 1 pF and 1.99 mV with 5 pF at tt (calibrate), against a design target of 0.3 mV, a tenth of a step. The decisions near balance then depend slightly on timing. A transient calibration of mismatch samples against their DC search is in doc/mismatch.md.
+VREF has not fully stopped moving when the hold switches open: over the 0.5 us before an opening it still moves by 0.60 to 1.40 mV over the corners with 2 pF, 0.87 mV with 1 pF and 1.85 mV with 5 pF at tt (calibrate), against a design target of 0.3 mV, a tenth of a step. The decisions near balance then depend slightly on timing. A transient calibration of mismatch samples against their DC search is in doc/mismatch.md.
 
 ![Power-up at tt](calibrate_tt.png)
 
@@ -62,7 +62,7 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | VREF after calibration | tt, 2 pF | 0.594 to 0.606 V | 0.5965 V | tt | extracted |
 | VREF after calibration | tt, 1 pF and 5 pF | 0.594 to 0.606 V | 0.5965 V, code 01111 | tt | extracted |
 | VREF after calibration | every corner | 0.588 to 0.612 V | 0.5955 to 0.5965 V | ff_hot | extracted |
-| Calibration done, VREF within 1 % | from a 10 us ramp | at most 120 us | 89.3 to 104.8 us | ss_cold | extracted |
+| Calibration done, VREF within 1 % | from a 10 us ramp | at most 120 us | 89.8 to 105.3 us | ss_cold | extracted |
 | VREF settled after done | change from 15-20 us to 25-30 us after done | at most 0.1 mV | under 0.0002 mV | tt | extracted |
 | Supply current after calibration | tt | at most 40 uA | 29.7 uA | tt | extracted |
 | Temperature coefficient, box | -40 to 100 C, code held from 27 C | at most 35 ppm/C | 12.2 to 13.3 ppm/C | ss_cold | extracted |
@@ -72,12 +72,13 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | VREF sigma after calibration | tt, 30 samples | at most 4 mV | 2.08 mV | tt | extracted |
 | VREF sigma before calibration | tt, 30 samples | printed | 6.65 mV | tt | extracted |
 | VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | 2.00 and 6.90 mV, 591.62 to 602.88 mV | tt | extracted |
-| PSRR | 10 kHz | at least 45 dB | 51.9 to 80.8 dB | ss_cold | extracted |
-| Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 2.35 to 2.71 mV | ff_hot | extracted |
-| Shift of VREF's mean under that square | against a copy without it at the same mean supply | at most 0.5 mV (design target) | 1.65 to 2.45 mV, unmet | ss_cold | extracted |
-| VREF's motion before a hold switch opens | last 0.5 us, 2 pF; 1 and 5 pF at tt | at most 0.3 mV (design target) | 0.66 to 1.45 mV; 0.94 and 1.99 mV, unmet | ff_hot | extracted |
+| PSRR | 10 kHz | at least 45 dB | 52.8 to 55.3 dB | tt | extracted |
+| Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | extracted |
+| Shift of VREF's mean under that square | against a copy without it at the same mean supply | at most 0.5 mV (design target) | 1.66 to 2.44 mV, unmet | ss_cold | extracted |
+| VREF's motion before a hold switch opens | last 0.5 us, 2 pF; 1 and 5 pF at tt | at most 0.3 mV (design target) | 0.60 to 1.40 mV; 0.87 and 1.85 mV, unmet | ff_hot | extracted |
 | Output noise | 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.65 and 0.74 uV/rtHz | tt, 100 C | extracted |
-| Phase margin | both swap states, codes 0 and 31 | at least 45 deg | 50.2 to 52.3 deg | ss_cold | extracted |
+| Phase margin | both swap states, codes 0 and 31 | at least 45 deg | 56.1 to 58.2 deg | ss_cold | extracted |
+| Phase margin | ss, 1.62 V, -40 C, low passives (spancal_ref_crossings) | at least 45 deg | 49.6 deg | | extracted |
 | Loop gain at 10 Hz | both swap states, codes 0 and 31 | at least 10 | 61 to 95 | ff_hot | extracted |
 | Start-up | 10 us ramp | at most 40 us | 21.1 to 32.2 us | ss_cold | extracted |
 | Start-up | 1 ms ramp | at most 1040 us | 588 to 910 us | ss_cold | extracted |
@@ -125,7 +126,7 @@ VREF against temperature at the three corners, with the code that calibration fi
 
 ![PSRR against frequency](psrr.png)
 
-Supply rejection from vdd to VREF with 2 pF on VREF (psrr bench, `make plots`, which runs `signoff sim signoff/spancal_ref.toml psrr --corner tt,ss_cold,ff_hot`). The rejection is 58 to 62 dB at 1 kHz and 52 to 81 dB at 10 kHz. It falls to 7.5 dB at ss_cold (251 kHz), 11.0 dB at tt (224 kHz) and 13.2 dB at ff_hot (200 kHz), where the loop's gain has fallen and OUT's gate filter has not yet taken over, and recovers above that. Supply noise in that band must be kept small by the supply itself until the output filter comes with the modes.
+Supply rejection from vdd to VREF with 2 pF on VREF (psrr bench, `make plots`, which runs `signoff sim signoff/spancal_ref.toml psrr --corner tt,ss_cold,ff_hot`). The rejection is 58 to 62 dB at 1 kHz and 53 to 55 dB at 10 kHz. It falls to 5.6 dB at ss_cold (251 kHz), 9.3 dB at tt (224 kHz) and 12.3 dB at ff_hot (224 kHz), where the loop's gain has fallen and OUT's gate filter has not yet taken over, and recovers above that. Supply noise in that band must be kept small by the supply itself until the output filter comes with the modes.
 
 ![Noise against frequency](noise.png)
 

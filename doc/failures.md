@@ -164,7 +164,7 @@ The calibrate bench prints VREF's largest change over the 0.5 us before each ope
 2. RO of OUT's gate filter halved, to shorten the lag of OUT's current behind the gate line. The motion before the sample opened fell and the motion before the track opened rose by as much, so the worst figure did not come down, and RO was restored; its filter is what keeps supply edges at 20 MHz off OUT's gate (DR2).
 3. Longer counts for the first trials, shrinking towards the LSB: tracking 16, 14, 14, 13 and 12 clocks and settling 14, 14, 13, 12 and 11 clocks for trials 1 to 5, 24 clocks (12 us) more in all (signoff sim signoff/spancal_ref.toml calibrate --corner tt,ss_cold,ff_hot, with the drawn core extracted and the other leaves as schematics; ref_cal's counts as a table per trial, with its testbench to match). The motion became 0.71 mV at tt, 0.21 mV at ss_cold and 1.23 mV at ff_hot with 2 pF, 0.42 mV at tt with 5 pF and 1.26 mV at ff_hot with 1 pF, while done at ss_cold moved from 105.75 to 117.25 us against the 120 us settle row. The counts and ref_cal's single track and settle parameters were restored: they spend nearly all of the settle margin that the output filter's counted settle before done needs, and miss the row at ff_hot.
 
-The row stays in signoff/pending with its best figure. What is left is a response to each step that is better damped, not longer counted: the ringing comes from the loop and OUT's gate filter together, and a fix there also changes the rejection at 20 MHz and the phase margin, which the rows hold.
+The row stays in signoff/pending with its best figure, 0.60 to 1.40 mV (ff_hot) since the compensation was changed for the phase margin at ss_lowpass (below). What is left is a response to each step that is better damped, not longer counted: the ringing comes from the loop and OUT's gate filter together, and a fix there also changes the rejection at 20 MHz and the phase margin, which the rows hold.
 
 ## Rectified supply ripple lowers VREF
 
@@ -198,3 +198,13 @@ With the drift row on ten samples added, a CI run took 2244 s in its spec check 
 ## The main job stopped on a pending row
 
 Once the motion rows missed, `signoff sim signoff/spancal_ref.toml calibrate --corner tt` exited non-zero on a power-up that had simulated, so `make sim`, the README's main job, and the calibrate plot run failed. Both now count a run whose values hold VREF at tt, and the plot still checks the waveforms.
+
+## Phase margin at slow, cold transistors with low passives
+
+At ss, 1.62 V, -40 C with low res_high_po and MIM values (the crossing ss_lowpass), the loop had 44.1 degrees of phase margin in both swap states, against the 45 degree rows (the row loop_pm_lowpass in signoff/spancal_ref_crossings.toml, extracted core). The crossing record had last run it before Q1, Q3 and the mirrors were resized. Low passives raise the core currents and put CC and RZ at their low ends, so the crossover moved from 127 kHz (ss_cold) to 168 kHz, while the load mirror's pole and the gate line's pole stay where the slow, cold transistors put them. CX, 4.5 pF on the mirror's gate behind 48 kOhm, held that pole lower still. Three changes were tried on copies of the extracted core, each with the stability bench at ss_lowpass, tt, ss_cold and ff_hot and the calibrate bench at tt, ss_cold and ff_hot with 1, 2 and 5 pF:
+
+1. CC of 25 um units with CX scaled to match: 50.4 degrees at ss_lowpass, but the crossover fell by 6 % and VREF's motion before an opening grew by 22 to 32 % (1.91 mV at ff_hot, against 1.45). Not kept.
+2. 4 pF from tapa to vss, which delays the positive-feedback side of the core: 51.5 degrees at the same crossover, but the motion grew by 14 to 21 %. Not kept.
+3. RZ 20 % larger with CC 4 % larger, which damps the loop at the same crossover, and RX 50 % larger, which keeps CX off the mirror's gate near the crossover. Kept.
+
+RZ is now ten 48 um units (about 230 kOhm), CC four 24 um units and RX five 30 um units (about 71 kOhm). The larger RX and RZ move the 10 kHz cancellation of CX, whose units are now 24.88 um, 7.5 % over CC in area: on copies, 1.075 times CC held the worst PSRR of seven corners and crossings at 46.7 dB, and 1.085 times at 45.9 dB. On the drawn core (signoff sim at tt, ss_cold and ff_hot, the crossing record for the stability and psrr benches, and signoff sim signoff/spancal_ref_crossings.toml stability --corner ss_lowpass --samples 6): phase margin 49.6 degrees at ss_lowpass and 56.1 to 58.2 degrees at the three corners, 47.1 to 51.6 degrees over six mismatch samples at ss_lowpass; PSRR at 10 kHz at least 46.7 dB over the corners and crossings (sf, 1.62 V, -40 C, which read 44.97 dB, under the 45 dB row, before the change); VREF's motion 0.60 to 1.40 mV (0.66 to 1.45 before); the ripple and its shift within 0.02 mV of before. The supply rejection's dip near 250 kHz, which no row bounds, deepened from 7.5 to 5.6 dB at ss_cold.
