@@ -48,7 +48,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - Below about 0.6 of the final current at ss_cold the PNPs do not conduct, so the op-amp sees only its offset and the core can fall back to zero after release.
      - Reset code 11111, which raises the current in state 0, held through the wait. ref_startup lets go near 0.7 of the final current.
      - startup bench at the reset code, with recorded cases at the adverse code ends (00000 in state 0, 11111 in state 1) and both ramps.
-     - Made with signoff sim at tt, ss_cold and ff_hot, and at the crossings. Every case starts. At ss_cold the adverse cases reach 1 % in 35.3 us (10 us ramp) and 866 us (1 ms ramp).
+     - Made with signoff sim at tt, ss_cold and ff_hot on the extracted core. Every case starts. At ss_cold the adverse cases reach 1 % in 40.7 us (10 us ramp) and 899 us (1 ms ramp), the reset code in 33.3 and 909 us.
    * - DR7
      - moderate
      - Calibration tied only to a fixed wait after rst_n can run with the supply still at 1.3 V on a 1 ms ramp at ss_cold.

@@ -39,18 +39,18 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 | VREF sigma after calibration (30 samples) | at most 4 mV | 2.08 mV | tt | mismatch | extracted core |
 | VREF sigma before calibration (30 samples) | printed | 6.65 mV | tt | mismatch | extracted core |
 | PSRR at 10 kHz | at least 45 dB | 52.8 to 55.3 dB | tt | psrr | extracted core |
-| Ripple, 100 mV 20 MHz square on vdd | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | ripple | extracted core |
+| Ripple, 100 mV 20 MHz square on vdd, 2 pF on vref; with 1 pF it fails the 3 mV limit (4.58 to 5.28 mV, `signoff sim signoff/spancal_ref.toml ripple --at cload=1p`) | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | ripple | extracted core |
 | Shift of VREF's mean under that square | at most 0.5 mV | 1.66 to 2.44 mV (unmet, pending) | ss_cold | ripple | extracted core |
 | Noise at 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.65 and 0.74 uV/rtHz | tt, 100 C | noise | extracted core |
 | Phase margin, state 0, codes 0 and 31 | at least 45 deg | 56.2 to 58.2 deg | ss_cold | stability | extracted core |
 | Phase margin, state 1, codes 0 and 31 | at least 45 deg | 56.1 to 58.2 deg | ss_cold | stability | extracted core |
 | Phase margin at ss, 1.62 V, -40 C with low passives, both states, codes 0 and 31 (`signoff run signoff/spancal_ref_crossings.toml`) | at least 45 deg | 49.6 deg | state 1 | stability | extracted core |
 | Loop gain at 10 Hz, both states | at least 10 | 61 to 95 | ff_hot | stability | extracted core |
-| Start-up from a 10 us ramp | at most 40 us | 21.1 to 32.2 us | ss_cold | startup | extracted core |
-| Start-up from a 1 ms ramp | at most 1040 us | 588 to 910 us | ss_cold | startup | extracted core |
+| Start-up from a 10 us ramp | at most 40 us | 21.7 to 33.3 us | ss_cold | startup | extracted core |
+| Start-up from a 1 ms ramp | at most 1040 us | 588 to 909 us | ss_cold | startup | extracted core |
 | Start-up current after start | at most 50 nA | 0.002 nA | ff_hot | startup | extracted core |
 | Edges of ready, 10 us and 1 ms ramps and the worst adverse case | one | one | | startup | extracted core |
-| VREF at the first rise of ready, over its final value | 0.95 to 1.05 | 0.980 to 1.036 | ff_hot | startup | extracted core |
+| VREF at the first rise of ready, over its final value | 0.95 to 1.05 | 0.980 to 1.022 | ff_hot | startup | extracted core |
 | Model against transistors, -40 to 100 C, codes 0, 16 and 31, 1.62 and 1.98 V | at most 1.5 mV | 0.49 mV | code 31, 1.62 V, 100 C | model | model against extracted core |
 | Logic bench failures | 0 | 0 | | logic | RTL |
 | Unknown outputs after reset | 0 | 0 | | logic | RTL |
@@ -149,7 +149,7 @@ ref_cal holds the reset code 11111 with both hold switches closed until rst_n an
 | open the track switch | 1 | 0 | 0 | 0 | 1 |
 | strobe, keep the bit if tracked is above held | 1 | 0 | 0 | 1 | 1 |
 
-At done ref_cal sets the half-weight cell, returns to state 0 with both switches open, and stops the comparator's clock. When ready drops, it returns to reset and both switches track again. The track capacitor follows VREF from reset on, so the swap never dumps an uncharged capacitor onto VREF.
+At done ref_cal sets the half-weight cell, returns to state 0 with both switches open, and stops the comparator's clock. If ready drops before done, it returns to reset and starts again, with both switches tracking. After done it keeps the code. The track capacitor follows VREF from reset on, so the swap never dumps an uncharged capacitor onto VREF.
 
 The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF). The offset-share record (`signoff sim records/offset.toml offset --corner tt --schematic`) puts the op-amp's flipping offset at 0.51 mV sigma at tt, 2.16 steps, so the range covers 7.2 sigma. The NMOS load mirror gives 0.22 mV of that and the input pair 0.46 mV.
 

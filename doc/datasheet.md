@@ -27,7 +27,7 @@ The internal signals swap, sample, track, strobe, half, cmp and ready pass betwe
 | Supply ramp | 10 us to 1 ms |
 | rst_n | held low until vdd is above 1.55 V |
 | clk | 2 MHz, square, on the vdd rail |
-| Load on vref | 1 to 5 pF to vss, no DC load |
+| Load on vref | 1 to 5 pF to vss, no DC load; the ripple limit holds from 2 pF |
 
 VREF is the current of the output mirror through R3, so its source resistance at DC is R3, 16 units of about 8.16 kOhm, about 131 kOhm. A resistive load of 13 MOhm already lowers VREF by 1 %. You must buffer VREF for any load that draws current, and keep leakage paths on the vref net small.
 
@@ -45,7 +45,7 @@ After rst_n and ready (from the start-up circuit) are both high, ref_cal waits 1
 | each of the other four trials | 23 | 11.5 us |
 | total from ready to done | 141 | 70.5 us |
 
-The start-up raises ready once, with the core current near its final value (one edge at every corner, with VREF at 0.98 to 1.04 of its final value at that rise). From a 10 us supply ramp, the core has started (VREF within 1 % at the reset code) 21.1 to 32.2 us after the ramp starts (startup), and calibration is done with VREF within 1 % of its final value 89.8 to 105.3 us after the ramp starts (calibrate, all corners). If ready drops before done (a supply dip), ref_cal returns to the reset code and starts again.
+The start-up raises ready once, with the core current near its final value (one edge at every corner, with VREF at 0.98 to 1.02 of its final value at that rise). From a 10 us supply ramp, the core has started (VREF within 1 % at the reset code) 21.7 to 33.3 us after the ramp starts (startup), and calibration is done with VREF within 1 % of its final value 89.8 to 105.3 us after the ramp starts (calibrate, all corners). If ready drops before done (a supply dip), ref_cal returns to the reset code and starts again.
 
 VREF has not fully stopped moving when the hold switches open: over the 0.5 us before an opening it still moves by 0.60 to 1.40 mV over the corners with 2 pF, 0.87 mV with 1 pF and 1.85 mV with 5 pF at tt (calibrate), against a design target of 0.3 mV, a tenth of a step. The decisions near balance then depend slightly on timing. A transient calibration of mismatch samples against their DC search is in doc/mismatch.md.
 
@@ -73,15 +73,15 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | VREF sigma before calibration | tt, 30 samples | printed | 6.65 mV | tt | extracted |
 | VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | 2.00 and 6.90 mV, 591.62 to 602.88 mV | tt | extracted |
 | PSRR | 10 kHz | at least 45 dB | 52.8 to 55.3 dB | tt | extracted |
-| Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | extracted |
+| Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd, 2 pF on vref; with 1 pF it fails the 3 mV limit (4.58 to 5.28 mV, `signoff sim signoff/spancal_ref.toml ripple --at cload=1p`) | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | extracted |
 | Shift of VREF's mean under that square | against a copy without it at the same mean supply | at most 0.5 mV (design target) | 1.66 to 2.44 mV, unmet | ss_cold | extracted |
 | VREF's motion before a hold switch opens | last 0.5 us, 2 pF; 1 and 5 pF at tt | at most 0.3 mV (design target) | 0.60 to 1.40 mV; 0.87 and 1.85 mV, unmet | ff_hot | extracted |
 | Output noise | 10 kHz, 27 and 100 C | at most 1 uV/rtHz | 0.65 and 0.74 uV/rtHz | tt, 100 C | extracted |
 | Phase margin | both swap states, codes 0 and 31 | at least 45 deg | 56.1 to 58.2 deg | ss_cold | extracted |
 | Phase margin | ss, 1.62 V, -40 C, low passives (spancal_ref_crossings) | at least 45 deg | 49.6 deg | | extracted |
 | Loop gain at 10 Hz | both swap states, codes 0 and 31 | at least 10 | 61 to 95 | ff_hot | extracted |
-| Start-up | 10 us ramp | at most 40 us | 21.1 to 32.2 us | ss_cold | extracted |
-| Start-up | 1 ms ramp | at most 1040 us | 588 to 910 us | ss_cold | extracted |
+| Start-up | 10 us ramp | at most 40 us | 21.7 to 33.3 us | ss_cold | extracted |
+| Start-up | 1 ms ramp | at most 1040 us | 588 to 909 us | ss_cold | extracted |
 | Start-up current after start | | at most 50 nA | 0.002 nA | ff_hot | extracted |
 | Edges of ready | 10 us and 1 ms ramps, adverse codes | one | one | | extracted |
 | Gain from op-amp offset to VREF (G) | every corner | printed | 12.3 | | extracted |
@@ -150,19 +150,25 @@ ref_model (model/ref_model.va, compiled with OpenVAF by `make`) gives VREF again
 
 The model bench (benches/model.py, run by signoff at tt) fits the parameters from runs of the extracted core at the same corner: the code table at 27 C, temperature sweeps at codes 16 and 0 in both swap states with VEB1 and VEB3 read at va and vc, and a supply sweep at 27 C. It then runs the model in ngspice and compares it with the transistors at codes 0, 16 and 31 from -40 to 100 C, at the supplies of 1.62, 1.80 and 1.98 V other than the corner's own (1.62 and 1.98 V at tt), points that the fit does not use.
 
-| Fitted figure | tt | ss_cold | ff_hot |
+| Fitted figure (model parameter) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VEB1 at 27 C | 661.46 mV | 662.27 mV | 660.75 mV |
-| VEB3 at 27 C | 668.44 mV | 669.25 mV | 667.73 mV |
-| Q1 current exponent | 0.977 | 0.956 | 1.001 |
-| Q3 current exponent | 0.216 | 0.194 | 0.239 |
-| mirror ratio | 1.0293 | 1.0295 | 1.0291 |
-| G at 27 C | 12.36 | 12.38 | 12.34 |
-| input-referred step | 0.2243 mV | 0.2099 mV | 0.2383 mV |
-| line regulation | 0.81 mV/V | 0.85 mV/V | 0.77 mV/V |
+| VEB1 at 27 C (veb1_nom) | 661.46 mV | 662.27 mV | 660.75 mV |
+| VEB3 at 27 C (veb3_nom) | 668.44 mV | 669.25 mV | 667.73 mV |
+| Q1 current exponent (m1) | 0.977 | 0.956 | 1.001 |
+| Q3 current exponent (m3) | 0.216 | 0.194 | 0.239 |
+| mirror ratio (mirror) | 1.0293 | 1.0295 | 1.0291 |
+| mirror ratio's temperature coefficient (mirror_tc) | 127.0 ppm/C | 124.7 ppm/C | 129.8 ppm/C |
+| G at 27 C (gain) | 12.36 | 12.38 | 12.34 |
+| G's temperature exponent (gain_exp) | 0.0992 | 0.0753 | 0.1165 |
+| lift of a large trim (bow) | 0.9695 /V | 0.9755 /V | 0.9657 /V |
+| bow's temperature exponent (bow_exp) | 0.7654 | 0.7304 | 0.7908 |
+| input-referred step (step_in) | 0.2243 mV | 0.2099 mV | 0.2383 mV |
+| half-weight cell, in steps (half_steps) | 0.4841 | 0.4852 | 0.4827 |
+| op-amp offset at the input (vos) | -54.7 uV | -51.3 uV | -58.1 uV |
+| line regulation (line) | 0.81 mV/V | 0.86 mV/V | 0.77 mV/V |
 | worst error | 0.49 mV | 0.49 mV | 0.56 mV |
 
-The tt column is from `signoff run`, the other two from `signoff sim signoff/spancal_ref.toml model --corner CORNER`. The crossings sf_lowvdd_cold and fs_lowvdd_hot gave a worst error of 0.86 and 0.76 mV on the design before the core was resized (`signoff sim records/crossings.toml model --corner CORNER`), and were not run again.
+The columns are from `signoff sim signoff/spancal_ref.toml model --corner CORNER` on the present design (the tt column is also what CI's run fits); the bench's log (command.log) prints every parameter as `model: fitted ...`. The fit also sets tnom to 27 and vdd_nom to the corner's supply (1.80, 1.62 and 1.98 V). Every other parameter keeps the file's default. The crossings sf_lowvdd_cold and fs_lowvdd_hot gave a worst error of 0.86 and 0.76 mV on the design before the core was resized (`signoff sim records/crossings.toml model --corner CORNER`), and were not run again.
 
 `make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws, from a fixed seed, an op-amp offset (0.51 mV sigma, from the offset-share record), a comparator threshold at VREF (1.15 mV sigma, from the 30 samples of the mismatch bench in CI) and a level that the swap does not flip (1.80 mV sigma at VREF, the share record's level shares of every group but the comparator and the hold pair). The level moves VREF in both states alike, so it leaves the decisions alone and adds to VREF after calibration. All 1,000 runs ended with done, 70.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10111 with a sigma of 2.29 steps. VREF after calibration has a sigma of 2.14 mV around 596.96 mV, from 590.73 to 603.22 mV, against 2.00 mV over the 200 transistor samples of `make mismatch-long` and 2.08 mV over CI's 30; without the level that does not flip it would be 1.01 mV, which is what the swap, the comparator and the trim step leave (6.22 mV without calibration). Every run stays inside 0.588 to 0.612 V. Each spread has its own seeded stream, so the first N runs are the same whatever the number of runs asked for.
 

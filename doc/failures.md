@@ -207,4 +207,4 @@ At ss, 1.62 V, -40 C with low res_high_po and MIM values (the crossing ss_lowpas
 2. 4 pF from tapa to vss, which delays the positive-feedback side of the core: 51.5 degrees at the same crossover, but the motion grew by 14 to 21 %. Not kept.
 3. RZ 20 % larger with CC 4 % larger, which damps the loop at the same crossover, and RX 50 % larger, which keeps CX off the mirror's gate near the crossover. Kept.
 
-RZ is now ten 48 um units (about 230 kOhm), CC four 24 um units and RX five 30 um units (about 71 kOhm). The larger RX and RZ move the 10 kHz cancellation of CX, whose units are now 24.88 um, 7.5 % over CC in area: on copies, 1.075 times CC held the worst PSRR of seven corners and crossings at 46.7 dB, and 1.085 times at 45.9 dB. On the drawn core (signoff sim at tt, ss_cold and ff_hot, the crossing record for the stability and psrr benches, and signoff sim signoff/spancal_ref_crossings.toml stability --corner ss_lowpass --samples 6): phase margin 49.6 degrees at ss_lowpass and 56.1 to 58.2 degrees at the three corners, 47.1 to 51.6 degrees over six mismatch samples at ss_lowpass; PSRR at 10 kHz at least 46.7 dB over the corners and crossings (sf, 1.62 V, -40 C, which read 44.97 dB, under the 45 dB row, before the change); VREF's motion 0.60 to 1.40 mV (0.66 to 1.45 before); the ripple and its shift within 0.02 mV of before. The supply rejection's dip near 250 kHz, which no row bounds, deepened from 7.5 to 5.6 dB at ss_cold.
+RZ is now ten 48 um units (about 230 kOhm), CC four 24 um units and RX five 30 um units (about 71 kOhm). The larger RX and RZ move the 10 kHz cancellation of CX, whose units are now 24.88 um, 7.5 % over CC in area: on copies, 1.075 times CC held the worst PSRR of seven corners and crossings at 46.7 dB, and 1.085 times at 45.9 dB. On the drawn core (signoff sim at tt, ss_cold and ff_hot, the crossing record for the stability and psrr benches, and signoff sim signoff/spancal_ref_crossings.toml stability --corner ss_lowpass --samples 6): phase margin 49.6 degrees at ss_lowpass and 56.1 to 58.2 degrees at the three corners, 47.1 to 51.6 degrees over six mismatch samples at ss_lowpass; PSRR at 10 kHz at least 46.7 dB over the corners and crossings (sf, 1.62 V, -40 C, which read 44.97 dB, under the 45 dB row, before the change); VREF's motion 0.60 to 1.40 mV (0.66 to 1.45 before); the ripple and its shift within 0.02 mV of before. The supply rejection's dip near 250 kHz, which no row bounds, deepened from 7.5 to 5.6 dB at ss_cold, and the start-up at ss_cold from a 10 us ramp takes 33.3 us at the reset code and 40.7 us at the adverse code ends (32.2 and 39.0 us before).
