@@ -18,13 +18,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - An NMOS second stage with Miller Cc ties the gate line to vss above the op-amp's dominant pole, so every mirror takes the whole supply ripple. PSRR at 10 kHz comes out near 27 dB.
      - The second stage sinks into the diode-connected PMOS master, so the gate line sits one VSG below vdd at every frequency.
      - psrr bench at every corner, printing v(gate)/v(vdd) at 10 kHz (gate_follow_10k).
-     - Made with signoff sim. PSRR at 10 kHz is 51.5 to 54.6 dB, and v(gate)/v(vdd) is 1.001. At the seven crossings it is 47.3 to 61.0 dB (doc/crossings.md).
+     - Made in CI. PSRR at 10 kHz is 52.8 to 55.3 dB, and v(gate)/v(vdd) is 1.001. At the seven crossings it is 46.7 to 56.3 dB (doc/crossings.md).
    * - DR2
      - serious
      - With 1 pF from the gate line to vdd, the second stage's 1/gm loads the line and a 20 MHz supply square reaches OUT's VSG, giving 3.6 to 17 mV p-p on VREF.
      - As DR1, and OUT takes its gate through an RC (RO, 100 kOhm, and the MOS capacitor CO) to vdd.
      - ripple bench with the square on vdd at every corner, and once at ff, 1.62 V, 100 C with low passives.
-     - Made with signoff sim, 0.26 to 0.30 mV p-p, and at the seven crossings, at most 0.36 mV p-p (ff, 1.62 V, 100 C with low passives).
+     - Made in CI on the extracted core, 2.34 to 2.69 mV p-p with 2 pF, and at most 2.97 mV p-p at five of the seven crossings (ss, 1.62 V, -40 C with low passives); the other two give no value (doc/crossings.md).
    * - DR3
      - serious
      - R2 and R4 shunt the core nodes, so the gain G from op-amp offset to VREF is 12 to 21 rather than 10, and noise and trim step grow with it.
@@ -42,7 +42,7 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - The tap resistors' thermal noise was missing from the budget and brings the total to about 1.1 uV/rtHz.
      - k = 0.82 and branches near 6 uA cut the taps' share.
      - noise bench at 27 and 100 C, printing the shares of the taps and of the pair.
-     - Made with signoff sim. At tt the output noise is 0.70 uV/rtHz at 27 C and 0.79 uV/rtHz at 100 C, with shares of 0.18 to 0.19 from the pair and 0.24 from the taps. The worst of all corners and crossings is 0.85 uV/rtHz (ff, 1.98 V, 100 C with high passives).
+     - Made in CI. At tt the output noise is 0.65 uV/rtHz at 27 C and 0.74 uV/rtHz at 100 C, with shares of 0.20 to 0.21 from the pair and 0.17 from the taps. The worst of the crossings is 0.79 uV/rtHz (ff, 1.98 V, 100 C with high passives).
    * - DR6
      - serious
      - Below about 0.6 of the final current at ss_cold the PNPs do not conduct, so the op-amp sees only its offset and the core can fall back to zero after release.
@@ -90,13 +90,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - With matched devices the tempco search ends near code 16, where a drift of the trim current cancels. A three-sigma op-amp offset (2.2 mV at the input) needs about 20 net units, and the DAC cells have little headroom at ss_cold.
      - tempco repeats the search and the sweep with one input device's threshold shifted by +2.2 mV and by -2.2 mV, and tc_ppm is the worst of the three. The DAC cells are checked with s1 and s2 at 1.42 V in the trimdac bench.
      - tempco at every corner, trimdac bench.
-     - Made with signoff sim, and again with signoff run on the extracted core, where the shifted device is every finger of MP1. The worst TC over the three searches is 12.5 ppm/C (tt) on both, and 15.3 ppm/C at the crossings on the extracted core (fs, 1.62 V), against 15.6 ppm/C on the schematics. At tt the matched search gives 10.1 ppm/C and the shifted ones 12.5 and 8.9 ppm/C. The trimdac bench keeps the full-scale current within 0.63 % with s1 and s2 at 1.42 V at tt.
+     - Made with signoff sim, and again with signoff run on the extracted core, where the shifted device is every finger of MP1. The worst TC over the three searches is 12.5 ppm/C (tt) on both, and on the present extracted core at most 15.1 ppm/C at five of the crossings (ss, 1.62 V, -40 C with low passives), with no value at sf, 1.62 V (doc/crossings.md). At tt the matched search gives 10.1 ppm/C and the shifted ones 12.5 and 8.9 ppm/C. The trimdac bench keeps the full-scale current within 0.63 % with s1 and s2 at 1.42 V at tt.
    * - DR14
      - serious (measured)
      - The comparator's second input was the VREF node, and its tail, parked at vss between strobes with the pair's well on it, kicked both inputs at every strobe. The kick divided against the load on VREF, so at tt the calibrated code was 19, 15, 12 and 4 with 1.5, 2, 2.5 and about 9 pF, and VREF 0.615, 0.603, 0.594 and 0.570 V.
      - A second MIM capacitor, matched to the hold capacitor, tracks VREF in state 1 and opens one clock before the strobe, so the comparator weighs two equal isolated capacitors and never touches VREF.
      - calibrate at tt with 1 pF and 5 pF on VREF (rows vref_load_1p and vref_load_5p of the project's configuration), the comparator's threshold on the two capacitors in the mismatch bench, and the new sequence in the logic bench.
-     - Made with signoff sim. calibrate ends at 01111 with half set and VREF 0.5993 V at tt with 1, 2 and 5 pF, and with the same code for every load at ss_cold, ff_hot and the seven crossings. The logic bench passes with no failures. Over 200 mismatch samples the comparator's threshold on the two capacitors has a sigma of 3.08 mV.
+     - Made with signoff sim. calibrate ends at 01111 with half set and VREF 0.5965 V at tt with 1, 2 and 5 pF (CI), and with the same code for every load at ss_cold, ff_hot and the seven crossings. The logic bench passes with no failures. Over 200 mismatch samples the comparator's threshold on the two capacitors has a sigma of 3.08 mV.
    * - DR15
      - moderate
      - The budget gave the tap ratio 0.7 mV, but the PDK draws each res_high_po body with 2.06 % / sqrt(W L), so R2a of 456 um2 and R2b of 2,080 um2 a side cost about 2 mV at VREF, and R1 and R3 another 0.9 mV. The row was met (2.94 mV over 30 samples), with the resistors as its largest term.

@@ -62,9 +62,9 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 
 The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). Under mismatch the figure is each die's own search (the row on samples 1 to 10, and the 30-sample record in doc/drift.md). The tempco runs print the gain from op-amp offset to VREF (G = 12.3, from the trim step) and the trim step at VREF (2.60 to 2.94 mV). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. Three more planted faults are run by signoff in copies of the project: one Q2 of the drawn core left unwired, which LVS catches; one unit of the trim DAC's MSB cell wired to bit 3, which bends the trim so that the model misses the transistors; and the kept bit of ref_cal taken from the inverted comparator, which the logic testbench catches.
 
-Two rows of the project's own are unmet after three recorded attempts each, and stand in signoff/pending with their best figures, so that spancal_ref ends in SIGNOFF OPEN (ref_core in SIGNOFF PASS): VREF's motion before an opening (at every corner and with 1 and 5 pF), and the shift of VREF's mean under the supply square (doc/failures.md). The rows of the specification are all met.
+Two rows of the project's own are unmet after three recorded attempts each, and stand in signoff/pending with their best figures, so that spancal_ref ends in SIGNOFF OPEN (ref_core and spancal_ref_crossings in SIGNOFF PASS): VREF's motion before an opening (at every corner and with 1 and 5 pF), and the shift of VREF's mean under the supply square (doc/failures.md). The rows of the specification are all met.
 
-The records outside CI are in doc/drift.md (drift over 30 mismatch samples and the share record), doc/mismatch.md (200 mismatch samples) and doc/crossings.md (seven corner crossings, run on an earlier core and not run again since the core was resized). The calibration record on the model is in the datasheet.
+The records outside CI are in doc/drift.md (drift over 30 mismatch samples and the share record), doc/mismatch.md (200 mismatch samples) and doc/crossings.md (seven corner crossings on the present design, with three results that miss or give no value, listed in signoff/pending). The calibration record on the model is in the datasheet.
 
 ## Drawn core
 
@@ -100,7 +100,7 @@ To run the tests, use:
 make test
 ```
 
-It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, runs `signoff run` whole on each configuration in signoff/, and prints signoff/pending. CI runs the same command through .ci/run, which first installs the packages that it uses. On a fresh clone on a machine of 8 cores, .ci/run took 1471 s and 1462 s in two runs, of which the spec check of spancal_ref took 1188 and 1195 s and its planted faults 219 and 199 s.
+It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, prints signoff/pending, and runs `signoff run` whole on each configuration in signoff/: ref_core (the drawn core alone), spancal_ref_crossings (the loop at ss, 1.62 V, -40 C with low passives) and last spancal_ref, whose verdict ends the output. CI runs the same command through .ci/run, which first installs the packages that it uses. On a fresh clone on a machine of 8 cores, .ci/run took 1471 s and 1462 s in two runs, of which the spec check of spancal_ref took 1188 and 1195 s and its planted faults 219 and 199 s.
 
 Eight records run outside CI, because they take longer than CI can afford.
 
@@ -166,7 +166,7 @@ The trim range is +/-15.5 steps of 0.237 mV at the op-amp input (3.04 mV at VREF
 | spancal | measurement code (box TC, settle time, peak-to-peak, loop gain and phase margin, SAR search) and the model fit |
 | layout | the Magic script that draws ref_core |
 | tests | unit tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the sign-off configuration, its locked limits and the pending list |
+| signoff | the sign-off configurations, the views and loop bench that spancal_ref and spancal_ref_crossings share, the locked limits and the pending list |
 | records | runs outside CI: the corner crossings, the op-amp's offset shares and the calibration on the model |
 | doc | the datasheet, the design review table, the design failures, the corner crossings, the long mismatch record and the plots |
 

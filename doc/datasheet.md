@@ -96,7 +96,7 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 
 The two rows marked unmet are the project's own design targets beyond the specification; they stand in signoff/pending with their best figures after three recorded attempts each (doc/failures.md).
 
-Seven more crossings of process, supply, temperature and passives (`bash records/run_crossings.sh`, on the extracted core of an earlier design, before Q1, Q3 and the mirrors were resized, and not run again since) held every limit. Their worst cases are a PSRR of 45.9 dB at 10 kHz (fs, 1.62 V, 100 C), a phase margin of 49.4 degrees (ss, 1.62 V, -40 C, low passives), a TC of 15.3 ppm/C (fs, 1.62 V) and a ripple of 0.94 mV (ff, 1.62 V, 100 C). They are listed in crossings.md, the 200-sample mismatch record is in mismatch.md, and the drift records are in drift.md. The calibration record on the model is described under Model below.
+Seven more crossings of process, supply, temperature and passives (`bash records/run_crossings.sh`, on the present design with the extracted core) are listed in crossings.md. The phase margin is 49.6 to 62.9 degrees there, worst at ss, 1.62 V, -40 C with low passives, which CI holds as a row; PSRR at 10 kHz is at least 46.7 dB (sf, 1.62 V, -40 C); VREF after calibration stays within 0.5941 to 0.5962 V with 1, 2 and 5 pF; the ripple is at most 2.97 mV (ss, 1.62 V, -40 C, low passives). Three results there miss or give no value and stand in signoff/pending: VREF at the first rise of ready on the 1 ms ramp at fs, 1.62 V (0.656 at -40 C, where VREF rings after the start-up lets go, and 0.501 at 100 C), the tempco bench at sf, 1.62 V (no operating point at -40 C without a transient fall-back) and the ripple bench at ff, 1.98 V, 100 C with high passives and at fs, 1.62 V, 100 C (its mean shift does not settle within the run). The 200-sample mismatch record is in mismatch.md, and the drift records are in drift.md. The calibration record on the model is described under Model below.
 
 ## Drift and accuracy over mismatch
 

@@ -208,3 +208,11 @@ At ss, 1.62 V, -40 C with low res_high_po and MIM values (the crossing ss_lowpas
 3. RZ 20 % larger with CC 4 % larger, which damps the loop at the same crossover, and RX 50 % larger, which keeps CX off the mirror's gate near the crossover. Kept.
 
 RZ is now ten 48 um units (about 230 kOhm), CC four 24 um units and RX five 30 um units (about 71 kOhm). The larger RX and RZ move the 10 kHz cancellation of CX, whose units are now 24.88 um, 7.5 % over CC in area: on copies, 1.075 times CC held the worst PSRR of seven corners and crossings at 46.7 dB, and 1.085 times at 45.9 dB. On the drawn core (signoff sim at tt, ss_cold and ff_hot, the crossing record for the stability and psrr benches, and signoff sim signoff/spancal_ref_crossings.toml stability --corner ss_lowpass --samples 6): phase margin 49.6 degrees at ss_lowpass and 56.1 to 58.2 degrees at the three corners, 47.1 to 51.6 degrees over six mismatch samples at ss_lowpass; PSRR at 10 kHz at least 46.7 dB over the corners and crossings (sf, 1.62 V, -40 C, which read 44.97 dB, under the 45 dB row, before the change); VREF's motion 0.60 to 1.40 mV (0.66 to 1.45 before); the ripple and its shift within 0.02 mV of before. The supply rejection's dip near 250 kHz, which no row bounds, deepened from 7.5 to 5.6 dB at ss_cold, and the start-up at ss_cold from a 10 us ramp takes 33.3 us at the reset code and 40.7 us at the adverse code ends (32.2 and 39.0 us before).
+
+## Crossing record on the resized core
+
+The seven crossings, run again on the present design (`bash records/run_crossings.sh`, doc/crossings.md), hold every row that they read, except three results, which stand in signoff/pending under the record's name:
+
+- On the 1 ms ramp at fs, 1.62 V, -40 C, VREF rings between about 0.45 and 1.0 V for about 100 us after the start-up lets go, on the design before the compensation change too, so VREF at the first rise of ready reads 0.656 of its final value (1.040 before the change, where ready happened to rise near a peak). At fs, 1.62 V, 100 C, ready rises while VREF still follows the supply ramp, at 0.501. The cause of the ringing, a large-signal recovery of the loop when the pull-down lets go at a low supply, was not analysed further; nothing is fixed yet.
+- The tempco bench finds no operating point without a transient fall-back at -40 C in the sweep with the shifted input device at sf, 1.62 V, since the compensation change (before it, the bench converged at sf, 1.62 V, -40 C; sf, 1.62 V, 100 C was not run then). The bench rejects such a point, so it gives no TC there.
+- At ff, 1.98 V, 100 C with high passives and at fs, 1.62 V, 100 C, where the loop's unity gain is lowest, the ripple bench's mean shift moves by 0.06 to 0.07 mV between its windows, more than it accepts, so it reads neither the peak-to-peak ripple nor the shift.
