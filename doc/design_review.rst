@@ -133,13 +133,13 @@ The plan was reviewed against the specification before the circuit was drawn up,
      - Drift over mismatch: ten mismatch samples at tt gave 9.9 to 41.7 ppm/C (sigma 8.5, the tempco bench's worst of three searches), one over the 35 ppm/C limit. Most of the spread lay in errors that the swap does not flip, which the tempco bench's +/-2.2 mV threshold shift cannot show.
      - A share record of drift by device group; the largest shares reduced at their source; a TC trim from outside later.
      - a sampled drift record of 30 samples, the share record before and after, and a sampled row in CI.
-     - Made (doc/drift.md). The share record ranked Q1, the A against B mirror and the OUT mirror first; Q1 and Q3 became four units in a common-centroid array with 96 Q2, and A, B, OUT and C stacks of two L = 14 um halves. ``make drift-record`` (30 samples at tt, each at its own search, untrimmed): TC 6.98 to 21.36 ppm/C, mean 12.96, sigma 3.55 (from 14.53, 6.16 and worst 29.01 on the core before). ``make shares`` predicts a sigma of 4.43 ppm/C, with A against B now first (6.16 ppm/C). CI's row tc_mismatch (samples 1 to 10) gives 8.35 to 18.57 ppm/C, sigma 3.18. The TC trim is not built yet; it comes with the modes.
+     - Made (doc/drift.md). The share record ranked Q1, the A against B mirror and the OUT mirror first; Q1 and Q3 became four units in a common-centroid array with 96 Q2, and A, B, OUT and C stacks of two L = 14 um halves. ``make drift-record`` (30 samples at tt, each at its own search, untrimmed): TC 6.98 to 21.36 ppm/C, mean 12.96, sigma 3.55 (from 14.53, 6.16 and worst 29.01 on the core before). ``make shares`` predicts a sigma of 4.43 ppm/C, with A against B now first (6.16 ppm/C). CI's row tc_mismatch (samples 1 to 10) gives 7.17 to 25.44 ppm/C, sigma 5.07 (other dice since the compensation change; 24 samples of the drift record on the present netlist: mean 13.12, sigma 4.20). The TC trim is not built yet; it comes with the modes.
    * - DR21
      - serious (measured)
      - Accuracy over mismatch: 2.92 mV sigma after calibration on 60 samples, about 2.6 mV of it in errors that the swap does not flip; the model's calibration record drew only the op-amp offset and the comparator.
      - The share record covers level too; fixes at the source; the model's record draws the non-flipping spread; the datasheet states the split.
      - mismatch bench and its 200-sample record; the level share record; the model's calibration record against the transistor record.
-     - Made. The share record gives a level sigma after calibration of 2.16 mV: A against B 1.45 mV, OUT 0.90 mV, comparator 0.84 mV (from 1.78 with the larger input pair), trim step 0.80 mV. CI's 30 samples give 2.08 mV after calibration and 6.65 mV before. ``make mismatch-long`` (200 samples): 2.00 mV after calibration (from 2.89 mV), 6.90 mV before, 591.62 to 602.88 mV, code sigma 2.46 steps, the comparator's threshold 1.09 mV. ``make model-calibration`` now draws a level that does not flip (1.80 mV sigma, from the share record) beside the op-amp offset and the threshold, and gives 2.14 mV after calibration over 1,000 runs, 0.14 mV from the transistor record (1.01 mV without that level). The datasheet gives the split.
+     - Made. The share record gives a level sigma after calibration of 2.16 mV: A against B 1.45 mV, OUT 0.90 mV, comparator 0.84 mV (from 1.78 with the larger input pair), trim step 0.80 mV. CI's 30 samples give 1.88 mV after calibration and 9.04 mV before (other dice since the compensation change; 2.12 and 7.55 mV over 139 samples of the present netlist). ``make mismatch-long`` (200 samples): 2.00 mV after calibration (from 2.89 mV), 6.90 mV before, 591.62 to 602.88 mV, code sigma 2.46 steps, the comparator's threshold 1.09 mV. ``make model-calibration`` now draws a level that does not flip (1.80 mV sigma, from the share record) beside the op-amp offset and the threshold, and gives 2.14 mV after calibration over 1,000 runs, 0.14 mV from the transistor record (1.01 mV without that level). The datasheet gives the split.
    * - DR22
      - serious (measured)
      - Supply rejection falls to 2.45 dB near 252 kHz at ss_cold, and the output noise is 344 uV rms from 10 Hz to 1 MHz, which the specification's points do not see.

@@ -15,7 +15,9 @@ import dcsearch  # noqa: E402
 from spancal.measure import read_wrdata  # noqa: E402
 
 # Spreads of the offset record (op-amp, input-referred) and of the CI
-# mismatch run (comparator threshold on the two capacitors, at VREF).
+# mismatch run on 30 samples before the compensation change drew other dice
+# (comparator threshold on the two capacitors, at VREF; 1.19 mV over 139
+# samples of the present netlist).
 OPAMP_SIGMA = 0.51e-3
 COMPARATOR_SIGMA = 1.15e-3
 

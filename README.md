@@ -35,9 +35,9 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 | VREF's motion in the 0.5 us before a hold switch opens | at most 0.3 mV | 0.60 to 1.40 mV; 0.87 mV with 1 pF and 1.85 mV with 5 pF at tt (unmet, pending) | ff_hot | calibrate | extracted core with logic |
 | TC, box, -40 to 100 C | at most 35 ppm/C | 12.2 to 13.3 ppm/C | ss_cold | tempco | extracted core |
 | TC stretch goal | at most 15 ppm/C | 12.5 ppm/C | tt | tempco | extracted core |
-| TC over mismatch, samples 1 to 10, each at its own search | at most 35 ppm/C | 8.3 to 18.6 ppm/C, sigma 3.2 | sample 1 | drift | extracted core |
-| VREF sigma after calibration (30 samples) | at most 4 mV | 2.08 mV | tt | mismatch | extracted core |
-| VREF sigma before calibration (30 samples) | printed | 6.65 mV | tt | mismatch | extracted core |
+| TC over mismatch, samples 1 to 10, each at its own search | at most 35 ppm/C | 7.2 to 25.4 ppm/C; sigma 5.07 against the stretch goal of 5 (missed, printed) | sample 6 | drift | extracted core |
+| VREF sigma after calibration (30 samples) | at most 4 mV | 1.88 mV | tt | mismatch | extracted core |
+| VREF sigma before calibration (30 samples) | printed | 9.04 mV | tt | mismatch | extracted core |
 | PSRR at 10 kHz | at least 45 dB | 52.8 to 55.3 dB | tt | psrr | extracted core |
 | Ripple, 100 mV 20 MHz square on vdd, 2 pF on vref; with 1 pF it fails the 3 mV limit (4.58 to 5.28 mV, `signoff sim signoff/spancal_ref.toml ripple --at cload=1p`) | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | ripple | extracted core |
 | Shift of VREF's mean under that square | at most 0.5 mV | 1.66 to 2.44 mV (unmet, pending) | ss_cold | ripple | extracted core |
@@ -61,6 +61,8 @@ Every figure below comes from `signoff run signoff/spancal_ref.toml`, the run th
 | DRC (Magic and KLayout) and LVS of ref_core (`signoff run signoff/ref_core.toml`) | clean | clean | | drc, lvs | drawn core |
 
 The TC figure is the worst of three searches at each corner, each made at 27 C with the corner's process, supply and passives: matched devices, and one op-amp input device's threshold shifted by +2.2 mV and by -2.2 mV (in the extracted core, every finger of that device). Under mismatch the figure is each die's own search (the row on samples 1 to 10, and the 30-sample record in doc/drift.md). The tempco runs print the gain from op-amp offset to VREF (G = 12.3, from the trim step) and the trim step at VREF (2.60 to 2.94 mV). The loop gain row is the project's own and catches a swap switch on the wrong phase, which a planted fault in tests/faults does. Three more planted faults are run by signoff in copies of the project: one Q2 of the drawn core left unwired, which LVS catches; one unit of the trim DAC's MSB cell wired to bit 3, which bends the trim so that the model misses the transistors; and the kept bit of ref_cal taken from the inverted comparator, which the logic testbench catches.
+
+The mismatch rows run fixed seeds, and each device takes its draws in the order of the extracted netlist. The compensation change added two resistor units to the drawn op-amp, so samples 1 to 30 are other dice than before it. RZ, RX, CC and CX carry no current at DC, so the DC circuit is the same: 139 samples of the mismatch bench on the present netlist (`make mismatch-long`, stopped at sample 148) give 2.12 mV after calibration and 7.55 mV before, against 2.00 and 6.90 mV over 200 samples drawn before the change, and 24 samples of `make drift-record` give a TC mean of 13.12 ppm/C and a sigma of 4.20 ppm/C, against 12.96 and 3.55 over 30 samples before (doc/mismatch.md, doc/drift.md). The sigma over CI's samples 1 to 10, 5.07 ppm/C, misses the stretch goal of 5 ppm/C, which is printed and gates nothing.
 
 Two rows of the project's own are unmet after three recorded attempts each, and stand in signoff/pending with their best figures, so that spancal_ref ends in SIGNOFF OPEN (ref_core and spancal_ref_crossings in SIGNOFF PASS): VREF's motion before an opening (at every corner and with 1 and 5 pF), and the shift of VREF's mean under the supply square (doc/failures.md). The rows of the specification are all met.
 
@@ -100,7 +102,7 @@ To run the tests, use:
 make test
 ```
 
-It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, prints signoff/pending, and runs `signoff run` whole on each configuration in signoff/: ref_core (the drawn core alone), spancal_ref_crossings (the loop at ss, 1.62 V, -40 C with low passives) and last spancal_ref, whose verdict ends the output. CI runs the same command through .ci/run, which first installs the packages that it uses. On a fresh clone on a machine of 8 cores, .ci/run took 1471 s and 1462 s in two runs, of which the spec check of spancal_ref took 1188 and 1195 s and its planted faults 219 and 199 s.
+It builds the netlists, the drawn core, the compiled model and the Icarus image, runs the measurement code's unit tests, prints signoff/pending, and runs `signoff run` whole on each configuration in signoff/: ref_core (the drawn core alone), spancal_ref_crossings (the loop at ss, 1.62 V, -40 C with low passives) and last spancal_ref, whose verdict ends the output. CI runs the same command through .ci/run, which first installs the packages that it uses. On a fresh clone on a machine of 8 cores, .ci/run took 1566 s, of which the spec check of spancal_ref took 1247 s and its planted faults 215 s.
 
 Eight records run outside CI, because they take longer than CI can afford.
 

@@ -67,10 +67,10 @@ The sources are: "extracted" for the whole circuit with ref_core (the core and o
 | Supply current after calibration | tt | at most 40 uA | 29.7 uA | tt | extracted |
 | Temperature coefficient, box | -40 to 100 C, code held from 27 C | at most 35 ppm/C | 12.2 to 13.3 ppm/C | ss_cold | extracted |
 | Temperature coefficient, stretch goal | tt | at most 15 ppm/C | 12.5 ppm/C | tt | extracted |
-| Temperature coefficient over mismatch | tt, samples 1 to 10, each at its own code | at most 35 ppm/C | 8.3 to 18.6 ppm/C, sigma 3.2 | sample 1 | extracted |
+| Temperature coefficient over mismatch | tt, samples 1 to 10, each at its own code | at most 35 ppm/C | 7.2 to 25.4 ppm/C, sigma 5.07 | sample 6 | extracted |
 | Temperature coefficient over mismatch (`make drift-record`) | tt, 30 samples | at most 35 ppm/C, sigma at most 5 | 7.0 to 21.4 ppm/C, mean 13.0, sigma 3.55 | sample 15 | extracted |
-| VREF sigma after calibration | tt, 30 samples | at most 4 mV | 2.08 mV | tt | extracted |
-| VREF sigma before calibration | tt, 30 samples | printed | 6.65 mV | tt | extracted |
+| VREF sigma after calibration | tt, 30 samples | at most 4 mV | 1.88 mV | tt | extracted |
+| VREF sigma before calibration | tt, 30 samples | printed | 9.04 mV | tt | extracted |
 | VREF sigma after and before calibration (`make mismatch-long`) | tt, 200 samples | at most 4 mV | 2.00 and 6.90 mV, 591.62 to 602.88 mV | tt | extracted |
 | PSRR | 10 kHz | at least 45 dB | 52.8 to 55.3 dB | tt | extracted |
 | Ripple on VREF | 100 mV, 20 MHz square, 1 ns edges on vdd, 2 pF on vref; with 1 pF it fails the 3 mV limit (4.58 to 5.28 mV, `signoff sim signoff/spancal_ref.toml ripple --at cload=1p`) | at most 3 mV p-p | 2.34 to 2.69 mV | ff_hot | extracted |
@@ -114,7 +114,7 @@ Accuracy: calibration removes what the swap flips, the op-amp's offset, and leav
 | op-amp, after calibration | 0.08 mV |
 | all, RSS | 2.16 mV |
 
-Sampled, the 30 samples of CI give 2.08 mV after calibration and the 200 samples of `make mismatch-long` 2.00 mV. The errors that do not flip are the largest part: a smaller comparator threshold or a finer step would take the spread down to about 1.8 mV at most.
+Sampled, the 30 samples of CI give 1.88 mV after calibration, 139 samples of `make mismatch-long` on the present netlist 2.12 mV, and its 200 samples drawn before the compensation change (other dice of the same DC circuit) 2.00 mV. The errors that do not flip are the largest part: a smaller comparator threshold or a finer step would take the spread down to about 1.8 mV at most.
 
 ## Curves
 
@@ -170,7 +170,7 @@ The model bench (benches/model.py, run by signoff at tt) fits the parameters fro
 
 The columns are from `signoff sim signoff/spancal_ref.toml model --corner CORNER` on the present design (the tt column is also what CI's run fits); the bench's log (command.log) prints every parameter as `model: fitted ...`. The fit also sets tnom to 27 and vdd_nom to the corner's supply (1.80, 1.62 and 1.98 V). Every other parameter keeps the file's default. The crossings sf_lowvdd_cold and fs_lowvdd_hot gave a worst error of 0.86 and 0.76 mV on the design before the core was resized (`signoff sim records/crossings.toml model --corner CORNER`), and were not run again.
 
-`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws, from a fixed seed, an op-amp offset (0.51 mV sigma, from the offset-share record), a comparator threshold at VREF (1.15 mV sigma, from the 30 samples of the mismatch bench in CI) and a level that the swap does not flip (1.80 mV sigma at VREF, the share record's level shares of every group but the comparator and the hold pair). The level moves VREF in both states alike, so it leaves the decisions alone and adds to VREF after calibration. All 1,000 runs ended with done, 70.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10111 with a sigma of 2.29 steps. VREF after calibration has a sigma of 2.14 mV around 596.96 mV, from 590.73 to 603.22 mV, against 2.00 mV over the 200 transistor samples of `make mismatch-long` and 2.08 mV over CI's 30; without the level that does not flip it would be 1.01 mV, which is what the swap, the comparator and the trim step leave (6.22 mV without calibration). Every run stays inside 0.588 to 0.612 V. Each spread has its own seeded stream, so the first N runs are the same whatever the number of runs asked for.
+`make model-calibration` runs ref_cal in d_cosim against the model fitted at tt, with the hold and track capacitors as switches and 2 pF capacitors and the comparator as a latch with its own threshold, through 1,000 whole calibrations. Each run draws, from a fixed seed, an op-amp offset (0.51 mV sigma, from the offset-share record), a comparator threshold at VREF (1.15 mV sigma, from the 30 samples of the mismatch bench in CI before the compensation change drew other dice; 1.19 mV over 139 samples of the present netlist) and a level that the swap does not flip (1.80 mV sigma at VREF, the share record's level shares of every group but the comparator and the hold pair). The level moves VREF in both states alike, so it leaves the decisions alone and adds to VREF after calibration. All 1,000 runs ended with done, 70.3 us after ready, and none ended at a range end. The kept codes run from 00111 to 10111 with a sigma of 2.29 steps. VREF after calibration has a sigma of 2.14 mV around 596.96 mV, from 590.73 to 603.22 mV, against 2.00 mV over the 200 transistor samples of `make mismatch-long` drawn before the compensation change, 2.12 mV over 139 samples drawn since and 1.88 mV over CI's 30; without the level that does not flip it would be 1.01 mV, which is what the swap, the comparator and the trim step leave (6.22 mV without calibration). Every run stays inside 0.588 to 0.612 V. Each spread has its own seeded stream, so the first N runs are the same whatever the number of runs asked for.
 
 ## Layout
 

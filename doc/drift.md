@@ -11,7 +11,7 @@ signoff sim records/drift.toml drift_states --corner tt --samples 30 -j 4 --out 
 python3 tools/drift_summary.py build/drift_record/spec/drift_states --samples 30 --states
 ```
 
-on ref_core drawn and extracted (the other leaves as schematics), seeds 1 to 30. For each sample the bench searches the code at 27 C in both swap states as calibration does, sweeps VREF from -40 to 100 C at that code in state 0 (the figure) and in state 1, and prints the box TC, the end-to-end tilt, the TC of the mean of both states (which no swap changes) and the drift of the difference between the states (which the swap flips). The present design gives:
+on ref_core drawn and extracted (the other leaves as schematics), seeds 1 to 30. For each sample the bench searches the code at 27 C in both swap states as calibration does, sweeps VREF from -40 to 100 C at that code in state 0 (the figure) and in state 1, and prints the box TC, the end-to-end tilt, the TC of the mean of both states (which no swap changes) and the drift of the difference between the states (which the swap flips). On the netlist before the compensation change (the same DC circuit; its draws are listed under In CI below) the record gave:
 
 | Sample | Code | VREF at 27 C | TC | Tilt | TC of the mean of both states | Drift of the state difference |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Every sample is under the 35 ppm/C limit, and the sigma of 3.55 ppm/C is under t
 
 ### In CI
 
-The project row tc_mismatch runs the drift bench (`python3 benches/dcsearch.py drift`, state 0 only) on samples 1 to 10 at tt in every CI run, each at its own search, and requires every sample at most 35 ppm/C; tc_mismatch_sigma prints their sigma against the target of 5 ppm/C. `signoff run signoff/spancal_ref.toml` gave 8.35 to 18.57 ppm/C, sigma 3.18 ppm/C, the same TCs as samples 1 to 10 above.
+The project row tc_mismatch runs the drift bench (`python3 benches/dcsearch.py drift`, state 0 only) on samples 1 to 10 at tt in every CI run, each at its own search, and requires every sample at most 35 ppm/C; tc_mismatch_sigma prints their sigma against the target of 5 ppm/C. Before the compensation change, `signoff run signoff/spancal_ref.toml` gave 8.35 to 18.57 ppm/C, sigma 3.18 ppm/C, the same TCs as samples 1 to 10 above. Each device takes its draws in the order of the extracted netlist, and the change added two resistor units to the drawn op-amp, so the same seeds now draw other dice of the same DC circuit (RZ, RX, CC and CX carry no current at DC): CI gives 7.17 to 25.44 ppm/C (sample 6), sigma 5.07 ppm/C, which misses the stretch target of 5 ppm/C. `make drift-record JOBS=3` on the present netlist, stopped after sample 24 for time, gives over those 24 samples a TC mean of 13.12 ppm/C and a sigma of 4.20 ppm/C, worst 25.44 ppm/C (sample 6), none over 35 ppm/C; the tilt of the mean of both states has a sigma of 8.39 ppm/C and the drift of the state difference stays within 0.059 to 0.895 mV. The table above is the record made before the change.
 
 ### Before the core was resized
 

@@ -9,6 +9,8 @@ python3 tools/mismatch_summary.py build/mismatch_long/spec/mismatch --samples 20
 
 and took about 80 minutes with four jobs beside other runs. Each sample draws the PDK's device mismatch, searches the code at 27 C on operating points in both swap states as calibration does, measures the comparator's threshold on the two hold capacitors near balance, and searches again with that threshold. Sample N uses seed N, so the first 30 samples are the ones that CI runs, and they give the same figures as CI.
 
+Each device takes its draws in the order of the extracted netlist. The compensation change added two resistor units to the drawn op-amp, so the same seeds now draw other dice of the same DC circuit (RZ, RX, CC and CX carry no current at DC). The table below is the record made before the change. `make mismatch-long JOBS=7` on the present netlist was stopped at sample 148 for time; its samples 1 to 139 give 2.12 mV after calibration (mean 597.36 mV, worst sample 60 at 590.93 mV, none outside 588 to 612 mV), 7.55 mV before, a code sigma of 2.58 steps and a comparator threshold sigma of 1.19 mV, and its samples 1 to 30 give CI's 1.88 and 9.04 mV.
+
 | Figure | 200 samples | First 30 samples | Limit |
 |---|---|---|---|
 | calibrated VREF, sigma | 2.00 mV | 2.08 mV | at most 4 mV |
