@@ -211,8 +211,8 @@ RZ is now ten 48 um units (about 230 kOhm), CC four 24 um units and RX five 30 u
 
 ## Crossing record on the resized core
 
-The seven crossings, run again on the present design (`bash records/run_crossings.sh`, doc/crossings.md), hold every row that they read, except three results, which stand in signoff/pending under the record's name:
+The seven crossings, run again on the present design (`bash records/run_crossings.sh`, doc/crossings.md), miss the project's motion and shift rows as the three corners do, and hold every other row that they read, except three results, which stand in signoff/pending under the record's name:
 
-- On the 1 ms ramp at fs, 1.62 V, -40 C, VREF rings between about 0.45 and 1.0 V for about 100 us after the start-up lets go, on the design before the compensation change too, so VREF at the first rise of ready reads 0.656 of its final value (1.040 before the change, where ready happened to rise near a peak). At fs, 1.62 V, 100 C, ready rises while VREF still follows the supply ramp, at 0.501. The cause of the ringing, a large-signal recovery of the loop when the pull-down lets go at a low supply, was not analysed further; nothing is fixed yet.
+- On the 1 ms ramp at fs, 1.62 V, -40 C, VREF rings between about 0.45 and 1.0 V for about 100 us after the start-up lets go, on the design before the compensation change too, so VREF at the first rise of ready reads 0.656 of its final value (1.040 before the change, where ready happened to rise near a peak). At fs, 1.62 V, 100 C, ready rises while VREF still follows the supply ramp, at 0.501. The cause of the ringing was not analysed; nothing is fixed yet.
 - The tempco bench finds no operating point without a transient fall-back at -40 C in the sweep with the shifted input device at sf, 1.62 V, since the compensation change (before it, the bench converged at sf, 1.62 V, -40 C; sf, 1.62 V, 100 C was not run then). The bench rejects such a point, so it gives no TC there.
 - At ff, 1.98 V, 100 C with high passives and at fs, 1.62 V, 100 C, where the loop's unity gain is lowest, the ripple bench's mean shift moves by 0.06 to 0.07 mV between its windows, more than it accepts, so it reads neither the peak-to-peak ripple nor the shift.
